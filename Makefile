@@ -8,9 +8,25 @@ NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: netlists sim check test clean
+DRAWN := ota1 int1_network
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-netlists: $(NETLISTS)
+.PHONY: netlists layout sim check test clean
+
+netlists: $(NETLISTS) build/netlists/int1_network_lvs.spice
+
+# int1_network with the leaf cells it instantiates, for its LVS as a cell alone
+build/netlists/int1_network_lvs.spice: spice/int1_network.spice build/netlists/tgate.spice build/netlists/chopper.spice \
+    build/netlists/cmfb.spice build/netlists/reference_switches.spice
+	cat $^ > $@
+
+# each drawn cell: its Magic Tcl script, run from the project's root, writes build/layout/CELL.gds
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout script $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 # main job: the whole modulator at one corner, printing the bitstream mean
 sim: netlists

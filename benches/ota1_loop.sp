@@ -17,6 +17,14 @@ xc2n2 s2tn s2bn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
 xt2p s2tp vcmi p1a p1ab vdd 0 tgate WN=5 WP=2
 xt2n s2tn vcmi p1a p1ab vdd 0 tgate WN=5 WP=2
 
-.include spice/integrator1.spice
+* wires between the two drawn cells, the estimates of the integrator1 level
+cwgp gp 0 4f
+cwgn gn 0 4f
+cwop opn 0 4f
+cwon onn 0 4f
+cwvc vcmcn 0 4f
+cwyp y1p 0 15f
+cwyn y1n 0 15f
+
 .include benches/ota_loop.inc
 .end

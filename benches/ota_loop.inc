@@ -7,6 +7,11 @@
 
 .param s2 = 1
 .param vod = 0
+* clock and signal band of the mode: fast 11.2896 MHz and 44.1 kHz, slow 5.6448 MHz and 22.05 kHz
+.param fsamp = '5.6448e6 * (1 + speed)'
+.param fband = '22.05e3 * (1 + speed)'
+.csparam fsamp = {fsamp}
+.csparam fband = {fband}
 
 vdd vdd 0 {vdd}
 vspeed speed 0 '{speed} * {vdd}'
@@ -188,4 +193,22 @@ let n1k = nd[10]
 let n1meg = nd[40]
 echo "noise_1k_nv_per_rthz_estimate = $&n1k"
 echo "noise_1meg_nv_per_rthz_estimate = $&n1meg"
+
+* In-band noise of the chopped OTA, an estimate from .noise (clocks held): chopping at fs/2 moves the
+* noise that the sampling folds from the odd multiples of fs/2 into the band, so the in-band power is
+* 2 fB sum over odd k of S(k fs/2). S is the output noise density referred to the input by the
+* closed-loop gain at 1 kHz, so the sum falls off with the closed loop's own bandwidth. The lin sweep
+* puts its points on fs/2, 3 fs/2, ... up to 300 MHz. pV^2 is 1e-12 V^2, as in the noise budget.
+let h0 = onoise_spectrum[10] / inoise_spectrum[10]
+set h0v = "$&h0"
+let nodd = floor(3e8 / $&fsamp + 0.5)
+let fodd_first = $&fsamp / 2
+let fodd_last = (2 * nodd - 1) * $&fsamp / 2
+noise v(op, on) vnoise lin $&nodd $&fodd_first $&fodd_last
+setplot previous
+let sodd = (onoise_spectrum / $h0v) * (onoise_spectrum / $h0v)
+let inband = 2 * $&fband * mean(sodd) * length(sodd) * 1e12
+let s_half = sqrt(sodd[0]) * 1e9
+echo "noise at fs/2, referred to the input: $&s_half nV/rtHz"
+echo "inband_noise_pv2_estimate = $&inband"
 .endc

@@ -1,99 +1,20 @@
-* First integrator: y1 += a1 (x - v), a1 = Cs1 / Ci1 = 2 pF / 8 pF, OTA1 chopped at fs/2
-* Capacitors are 0.5 pF cap_mim_m3_1 units (W = L = 15.6 um), one instance each, top plate (c0) on the
-* high-impedance side. Wire loads are estimates, named CW*, and go when the block is drawn.
+* First integrator: y1 += a1 (x - v), a1 = Cs1 / Ci1 = 2 pF / 8 pF, OTA1 chopped at fs/2.
+* Two drawn cells, int1_network (spice/int1_network.spice) and ota1, joined here. The wires between
+* the two cells, and the outputs' run to the second integrator, keep estimated loads named CW*.
 
 .subckt integrator1 VDD VSS VINP VINN VREFP VREFN VCMI VCM VBCM VBP VBPC VBNC
 + P1 P1B P2 P2B P1A P1AB P2A P2AB CH CHB D DB Y1P Y1N
 xnet VDD VSS VINP VINN VREFP VREFN VCMI VCM VBCM P1 P1B P2 P2B P1A P1AB P2A P2AB CH CHB D DB
 + Y1P Y1N gp gn op on vcmc int1_network
 xota VDD VSS gp gn op on vcmc VBP VBPC VBNC ota1
-.ends
-
-* everything around OTA1; the loop benches break the loop at its OTA ports
-.subckt int1_network VDD VSS VINP VINN VREFP VREFN VCMI VCM VBCM P1 P1B P2 P2B P1A P1AB P2A P2AB
-+ CH CHB D DB Y1P Y1N GP GN OP ON VCMC
-
-* reference switches and matched P1 drivers
-xref VDD VSS P1 P2 D DB VREFP VREFN bp bn p1g p1gb p2g p2gb reference_switches WN=16 WP=64
-
-* input sampling switches
-xsinp VINP bp p1g p1gb VDD VSS tgate WN=8 WP=16
-xsinn VINN bn p1g p1gb VDD VSS tgate WN=8 WP=16
-
-* Cs1, 4 units a side
-xcsp1 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcsp2 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcsp3 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcsp4 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcsn1 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcsn2 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcsn3 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcsn4 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-
-* top-plate switches: reset to VCMI on the early phase, onto the summing node in P2A
-xtrp tp VCMI P1A P1AB VDD VSS tgate WN=10 WP=4
-xtrn tn VCMI P1A P1AB VDD VSS tgate WN=10 WP=4
-xtsp tp sp P2A P2AB VDD VSS tgate WN=10 WP=4
-xtsn tn sn P2A P2AB VDD VSS tgate WN=10 WP=4
-
-* input chopper: CH high puts sp on the inverting input
-xchin VDD VSS CH CHB sp sn GN GP chopper WN=4 WP=4
-
-* CMFB; the output chopper and Ci1 are OTA1's whole load
-xcmfb VDD VSS P1 P1B P2 P2B OP ON VCM VBCM VCMC cmfb
-
-* output chopper: CH high puts op on Y1P
-xchout VDD VSS CH CHB OP ON Y1P Y1N chopper WN=80 WP=120
-
-* Ci1, 16 units a side, from the summing node to the output
-xcip1 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip2 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip3 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip4 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip5 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip6 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip7 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip8 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip9 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip10 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip11 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip12 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip13 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip14 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip15 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip16 sp Y1P sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin1 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin2 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin3 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin4 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin5 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin6 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin7 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin8 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin9 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin10 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin11 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin12 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin13 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin14 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin15 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin16 sn Y1N sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-
-* wire load estimates
-* summing nodes and OTA inputs: 60 um of metal 2 at 0.1 fF/um each way
-CWsp sp VSS 6f
-CWsn sn VSS 6f
-CWgp GP VSS 6f
-CWgn GN VSS 6f
-* top plates: 40 um
-CWtp tp VSS 4f
-CWtn tn VSS 4f
-* bottom plates: 80 um of metal 2 to the switches
-CWbp bp VSS 8f
-CWbn bn VSS 8f
-* OTA outputs across the array: 150 um
-CWop OP VSS 15f
-CWon ON VSS 15f
+* OTA inputs: 40 um of metal 2 between the cells at 0.1 fF/um each way
+CWgp gp VSS 4f
+CWgn gn VSS 4f
+* OTA outputs and VCMC: 40 um between the cells
+CWop op VSS 4f
+CWon on VSS 4f
+CWvc vcmc VSS 4f
+* outputs to the second integrator: 150 um
 CWyp Y1P VSS 15f
 CWyn Y1N VSS 15f
 .ends

@@ -7,7 +7,8 @@ E {}
 T {Reference switches of one integrator. P2 and D: BP-VREFP, BN-VREFN. P2 and DB: BP-VREFN, BN-VREFP. Else open.} -200 -300 0 0 0.3 0.3 {}
 T {Four equal gating stages, NAND2 then inverter; the phase enters the NAND input next to the output in each,} -200 -260 0 0 0.2 0.2 {}
 T {so P1G, P2G and the data-gated enables see the same logic delay (non-overlap kept at the switch gates).} -200 -235 0 0 0.2 0.2 {}
-T {Reference tgates WN, WP (um) from the instance: 2 pF use WN 16 WP 64, 0.5 pF use WN 5 WP 16} -200 640 0 0 0.2 0.2 {}
+T {Reference switches sized for the level each passes: pfet_01v8_lvt W = WP to VREFP (1.4 V, Vgs = -VDD), nfet_01v8_lvt W = WN to VREFN (0.4 V, Vgs = VDD - 0.4 V).} -200 640 0 0 0.2 0.2 {}
+T {A CMOS pair would add a device that is nearly off at its own level. 2 pF plates use WN 16 WP 64, 0.5 pF plates WN 5 WP 16: the same widths that did the work in the former tgates} -200 665 0 0 0.2 0.2 {}
 T {stage D: P2 and D} 0 -80 0 0 0.25 0.25 {}
 T {stage DB: P2 and DB} 600 -80 0 0 0.25 0.25 {}
 T {stage P1: P1 and VDD} 1200 -80 0 0 0.25 0.25 {}
@@ -473,34 +474,78 @@ C {devices/lab_pin.sym} 2150 120 0 1 {name=l93 sig_type=std_logic lab=P2G}
 C {devices/lab_pin.sym} 2110 150 0 0 {name=l94 sig_type=std_logic lab=P2GB}
 C {devices/lab_pin.sym} 2150 180 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2150 150 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {tgate.sym} 0 520 0 0 {name=x1 WN=WN WP=WP}
-C {devices/lab_pin.sym} -40 520 0 0 {name=l97 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 40 520 0 1 {name=l98 sig_type=std_logic lab=BP}
-C {devices/lab_pin.sym} 0 480 0 0 {name=l99 sig_type=std_logic lab=DEN}
-C {devices/lab_pin.sym} 0 560 0 0 {name=l100 sig_type=std_logic lab=DENB}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l101 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 560 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {tgate.sym} 300 520 0 0 {name=x2 WN=WN WP=WP}
-C {devices/lab_pin.sym} 260 520 0 0 {name=l103 sig_type=std_logic lab=VREFN}
-C {devices/lab_pin.sym} 340 520 0 1 {name=l104 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 300 480 0 0 {name=l105 sig_type=std_logic lab=DEN}
-C {devices/lab_pin.sym} 300 560 0 0 {name=l106 sig_type=std_logic lab=DENB}
-C {devices/lab_pin.sym} 320 480 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 560 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {tgate.sym} 600 520 0 0 {name=x3 WN=WN WP=WP}
-C {devices/lab_pin.sym} 560 520 0 0 {name=l109 sig_type=std_logic lab=VREFN}
-C {devices/lab_pin.sym} 640 520 0 1 {name=l110 sig_type=std_logic lab=BP}
-C {devices/lab_pin.sym} 600 480 0 0 {name=l111 sig_type=std_logic lab=DBEN}
-C {devices/lab_pin.sym} 600 560 0 0 {name=l112 sig_type=std_logic lab=DBENB}
-C {devices/lab_pin.sym} 620 480 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 560 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {tgate.sym} 900 520 0 0 {name=x4 WN=WN WP=WP}
-C {devices/lab_pin.sym} 860 520 0 0 {name=l115 sig_type=std_logic lab=VREFP}
-C {devices/lab_pin.sym} 940 520 0 1 {name=l116 sig_type=std_logic lab=BN}
-C {devices/lab_pin.sym} 900 480 0 0 {name=l117 sig_type=std_logic lab=DBEN}
-C {devices/lab_pin.sym} 900 560 0 0 {name=l118 sig_type=std_logic lab=DBENB}
-C {devices/lab_pin.sym} 920 480 0 1 {name=l119 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 560 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MRP1
+W=WP
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l200 sig_type=std_logic lab=VREFP}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l201 sig_type=std_logic lab=BP}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l202 sig_type=std_logic lab=DENB}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 520 0 0 {name=MRN1
+W=WN
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 490 0 0 {name=l210 sig_type=std_logic lab=VREFN}
+C {devices/lab_pin.sym} 320 550 0 0 {name=l211 sig_type=std_logic lab=BN}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l212 sig_type=std_logic lab=DEN}
+C {devices/lab_pin.sym} 320 520 0 1 {name=l213 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 520 0 0 {name=MRN2
+W=WN
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 490 0 0 {name=l220 sig_type=std_logic lab=VREFN}
+C {devices/lab_pin.sym} 620 550 0 0 {name=l221 sig_type=std_logic lab=BP}
+C {devices/lab_pin.sym} 580 520 0 0 {name=l222 sig_type=std_logic lab=DBEN}
+C {devices/lab_pin.sym} 620 520 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 520 0 0 {name=MRP2
+W=WP
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 490 0 0 {name=l230 sig_type=std_logic lab=VREFP}
+C {devices/lab_pin.sym} 920 550 0 0 {name=l231 sig_type=std_logic lab=BN}
+C {devices/lab_pin.sym} 880 520 0 0 {name=l232 sig_type=std_logic lab=DBENB}
+C {devices/lab_pin.sym} 920 520 0 1 {name=l233 sig_type=std_logic lab=VDD}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=P1}
