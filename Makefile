@@ -11,7 +11,7 @@ CORNER ?= tt
 DRAWN := ota1 int1_network
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlists layout sim check test clean
+.PHONY: netlists layout sim check test clean crossings
 
 netlists: $(NETLISTS) build/netlists/int1_network_lvs.spice
 
@@ -36,7 +36,7 @@ test:
 	python3 -m pytest -q tests
 
 # the project's check: own tests, then every sign-off configuration, whole, then the open items
-check: netlists test
+check: netlists layout test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -51,6 +51,27 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym
 	awk -v cell=$* 'tolower($$1) == ".subckt" && $$2 == cell { keep = 1 } keep { print } keep && tolower($$1) == ".ends" { exit }' \
 	  build/netlists/wrap/top_$*.spice > $@
 	@grep -qi '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+# corner crossings, outside CI: each block's shortest bench and the whole modulator at the two crossings
+# that the specification's ranges allow (benches/crossings.toml), on the schematic; results, misses too,
+# in doc/crossings.rst
+CROSSINGS := ss_hivdd_cold_lowrc ff_lovdd_hot_highrc
+CROSSING_BENCHES := clock_gen switches comparator ota1_loop ota2_loop settling settling_leak bitstream
+JOBS ?= 4
+
+build/crossings/int1_network_probe.spice: spice/int1_network.spice
+	@mkdir -p build/crossings
+	awk '/^\.subckt int1_network / { sub(/int1_network/, "int1_network_probe") } \
+	  $$1 ~ /^xtrp[np]$$/ && $$4 == "VCMI" { $$4 = "vcmi_lkp" } \
+	  $$1 ~ /^xtrn[np]$$/ && $$4 == "VCMI" { $$4 = "vcmi_lkn" } \
+	  tolower($$1) == ".ends" { print "vlkp vcmi_lkp VCMI 0"; print "vlkn vcmi_lkn VCMI 0" } { print }' $< > $@
+
+crossings: netlists build/crossings/int1_network_probe.spice
+	@for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --schematic --corner $$corner -j $(JOBS) \
+	    --out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
+	done
+	python3 scripts/crossings_table.py $(CROSSINGS:%=build/crossings/%) > doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -1,61 +1,53 @@
-* settling: first integrator, largest step (+FS input against -VREF feedback), real clock generator,
-* second integrator as its load
+* settling: first integrator, largest step (+FS input against -VREF feedback), from y1 near 0 V and near -0.5 V, real clock generator, second integrator as its load
 
-* Warm-up cycles 1 to 23 hold the input at zero and alternate the decision, so y1 steps by 0.25 V each
-* cycle and ends cycle 23 low. Cycle 24 takes +FS with D low: y1 steps by 0.5 V. The clock stops after
-* its 24th high phase, so P2 of cycle 24 goes on for 300 ns and y1 reaches its own final value there;
-* the 38 ns reading comes from the same waveform.
-
-.param fclk = '5.6448e6 * (1 + speed)'
-.param tclk = '1 / fclk'
-.param tramp = 0.5u
-.param t0 = 1u
-.param ncycle = 24
-.param tm = 't0 + (ncycle - 1) * tclk'
-.param tstop = 'tm + 0.5 * tclk + 300n'
-.csparam tclk = {tclk}
-.csparam tm = {tm}
-.csparam tstop = {tstop}
-.csparam vsupply = {vdd}
-
-vdd vdd 0 pwl(0 0 tramp {vdd})
-vspeed speed 0 pwl(0 0 tramp 'speed * vdd')
-ibias ibias 0 10u
-xbias vdd 0 ibias speed vbp vbpc vbnc vbcm bias
-
-* clock through 50 ohm with 1 ns edges, 24 high phases
-vclk clks 0 pulse(0 {vdd} t0 1n 1n '0.5 * tclk - 1n' tclk {ncycle})
-rclk clks clk 50
-xclk vdd 0 clk p1 p1b p2 p2b p1a p1ab p2a p2ab ch chb clock_gen
-
-* decision as the comparator gives it: changes 3 ns into P1, high in the odd cycles 1 to 23
-vd dd 0 pulse(0 {vdd} 't0 + 3n' 0.3n 0.3n 'tclk - 0.3n' '2 * tclk' '(ncycle - 2) / 2 + 1')
-vdb ddb 0 pulse({vdd} 0 't0 + 3n' 0.3n 0.3n 'tclk - 0.3n' '2 * tclk' '(ncycle - 2) / 2 + 1')
-rd dd d 1k
-rdb ddb db 1k
-
-* input: zero, then +FS from the middle of P2 of cycle 23
-vinp vinps 0 pwl(0 0.9 'tm - 0.25 * tclk' 0.9 'tm - 0.25 * tclk + 1n' 1.4)
-vinn vinns 0 pwl(0 0.9 'tm - 0.25 * tclk' 0.9 'tm - 0.25 * tclk + 1n' 0.4)
-rinp vinps vinp 100
-rinn vinns vinn 100
-
-.include benches/references.inc
+* The sequence, its parameters and the load are in the shared netlist, whose comments explain them.
+.include benches/settling.inc
 
 xint1 vdd 0 vinp vinn vrefp vrefn vcmi vcm vbcm vbp vbpc vbnc
 + p1 p1b p2 p2b p1a p1ab p2a p2ab ch chb d db y1p y1n integrator1
-xint2 vdd 0 y1p y1n vrefp vrefn vcmi vcm vbcm vbp vbpc vbnc
-+ p1 p1b p2 p2b p1a p1ab p2a p2ab d db y2p y2n integrator2
-
 .include spice/integrator1.spice
-.include spice/integrator2.spice
-
-.save v(y1p) v(y1n) v(p1a) v(p1ab) v(p2a) v(p2ab) v(vinp) v(vinn) v(xint1.xnet.bp) v(xint1.xnet.bn)
-+ v(xint1.xnet.p1g) v(xint1.xnet.p1gb) v(xint1.xnet.xref.den) v(xint1.xnet.xref.denb)
-+ v(xint1.xnet.xref.dben) v(xint1.xnet.xref.dbenb)
 
 .control
 set num_threads=1
+
+* the worst start first: y1 near -0.5 V
+alterparam d22 = 1
+reset
+tran 0.05n $&tstop uic
+let half = vsupply / 2
+let y1 = v(y1p) - v(y1n)
+let tfrom = tm + tclk / 4
+meas tran tbegin when v(p2a) = half rise = 1 td = $&tfrom
+let t38 = tbegin + 38n
+let tfinal = tbegin + 290n
+let tdrift = tbegin + 250n
+meas tran yinit find y1 at = $&tbegin
+meas tran y38 find y1 at = $&t38
+meas tran yfinal find y1 at = $&tfinal
+meas tran ydrift find y1 at = $&tdrift
+meas tran spmin min v(xint1.xnet.sp) from = $&tbegin to = $&t38
+meas tran spmax max v(xint1.xnet.sp) from = $&tbegin to = $&t38
+meas tran snmin min v(xint1.xnet.sn) from = $&tbegin to = $&t38
+meas tran snmax max v(xint1.xnet.sn) from = $&tbegin to = $&t38
+if abs(yinit + 0.5) > 0.1
+  echo "settling bench: y1 started at $&yinit V, not near -0.5 V: no figures"
+  quit 1
+end
+let step = yfinal - yinit
+let error_m05 = 100 * abs(y38 - yfinal) / abs(step)
+let drift_m05 = 100 * abs(ydrift - yfinal) / abs(step)
+set error_m05 = "$&error_m05"
+set drift_m05 = "$&drift_m05"
+set sum_lo_m05 = "$&spmin $&snmin"
+set sum_hi_m05 = "$&spmax $&snmax"
+echo "start_m05_v = $&yinit"
+echo "step_from_m05_v = $&step"
+echo "error_from_m05_pct = $&error_m05"
+echo "summing nodes from -0.5 V, first 38 ns: sp $&spmin to $&spmax V, sn $&snmin to $&snmax V"
+
+* the start near 0 V: every other figure comes from this run
+alterparam d22 = 0
+reset
 tran 0.05n $&tstop uic
 let half = vsupply / 2
 let y1 = v(y1p) - v(y1n)
@@ -72,12 +64,47 @@ meas tran yinit find y1 at = $&tbegin
 meas tran y38 find y1 at = $&t38
 meas tran yfinal find y1 at = $&tfinal
 meas tran ydrift find y1 at = $&tdrift
+meas tran spmin min v(xint1.xnet.sp) from = $&tbegin to = $&t38
+meas tran spmax max v(xint1.xnet.sp) from = $&tbegin to = $&t38
+meas tran snmin min v(xint1.xnet.sn) from = $&tbegin to = $&t38
+meas tran snmax max v(xint1.xnet.sn) from = $&tbegin to = $&t38
+if abs(yinit) > 0.1
+  echo "settling bench: y1 started at $&yinit V, not near 0 V: no figures"
+  quit 1
+end
 let step = yfinal - yinit
-let error_pct = 100 * abs(y38 - yfinal) / abs(step)
-let drift_pct = 100 * abs(ydrift - yfinal) / abs(step)
-echo "step_v = $&step"
+let error_0 = 100 * abs(y38 - yfinal) / abs(step)
+let drift_0 = 100 * abs(ydrift - yfinal) / abs(step)
+echo "start_0_v = $&yinit"
+echo "step_from_0_v = $&step"
+echo "error_from_0_pct = $&error_0"
+echo "summing nodes from 0 V, first 38 ns: sp $&spmin to $&spmax V, sn $&snmin to $&snmax V"
+
+* the worse of the two starts
+let errs = vector(2)
+let errs[0] = error_0
+let errs[1] = $error_m05
+let error_pct = vecmax(errs)
+let drifts = vector(2)
+let drifts[0] = drift_0
+let drifts[1] = $drift_m05
+let drift_pct = vecmax(drifts)
+let lows = vector(4)
+let lows[0] = spmin
+let lows[1] = snmin
+let lows[2] = $sum_lo_m05[0]
+let lows[3] = $sum_lo_m05[1]
+let highs = vector(4)
+let highs[0] = spmax
+let highs[1] = snmax
+let highs[2] = $sum_hi_m05[0]
+let highs[3] = $sum_hi_m05[1]
+let sum_min = vecmin(lows)
+let sum_max = vecmax(highs)
 echo "error_pct = $&error_pct"
 echo "final_drift_pct = $&drift_pct"
+echo "summing_min_v = $&sum_min"
+echo "summing_max_v = $&sum_max"
 
 * P2A high time in cycle 23, a normal cycle
 let t23 = tm - tclk

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the specification and the
 plan. Findings DR-1 to DR-8 came from that first round. A second reading of the plan and the
-specification gave cases R2-1 to R2-3. Each finding is listed with the bench and figure that show it
+specification gave cases R2-1 to R2-3, and a review of the first circuit gave R3-1 to R3-6. Each finding is listed with the bench and figure that show it
 handled, and its state. Figures name the run that made them in the README's results table.
 
 .. list-table::
@@ -90,3 +90,53 @@ handled, and its state. Figures name the run that made them in the README's resu
        the final value is read there and the 38 ns reading from the same waveform. It also prints the
        drift between 250 and 290 ns, which must be nil.
      - ``settling``: ``error_pct``, ``final_drift_pct``. Fixed.
+   * - R3-1
+     - The comparator had no input isolation: the specification asks for it, and the reference paper
+       (A High-Performance, Low-Power Sigma-Delta Modulator for Digital Audio Applications, section on
+       the comparator) puts two switch transistors between the input pair and the latch against kickback.
+     - serious
+     - R3-1-FIX
+     - R3-1-STATE
+   * - R3-2
+     - The integration kick: the largest step first kicks y1 against the step and drives the summing
+       nodes to -0.15 V and +0.96 V; the bench took the step only from y1 near 0 V, not from -0.5 V,
+       the worst start. The reset switches' leak while the nodes sit below ground was unchecked at the
+       fast and hot crossing.
+     - serious
+     - ``settling`` runs the largest step from y1 near 0 V and near -0.5 V, each start set by the
+       decision sequence and checked in the run, and ``int1_settling`` takes the worse error. It prints
+       the summing nodes' lowest and highest voltage. At the fast and hot crossing the low-Vt reset
+       nMOS leaked up to 128 ppm of Cs1 x 1 V on one side and 91 ppm between the sides; the reset
+       switches take a standard-Vt nMOS, which cut that to 18 and 3 ppm (``settling_leak``, schematic).
+     - ``settling``: ``error_pct``, ``summing_min_v``, ``summing_max_v``; ``settling_leak`` in
+       the corner crossings. Fixed.
+   * - R3-3
+     - OTA1's in-band noise, chopped, is above the plan's budget of 160 pV^2 thermal plus under
+       100 pV^2 of chopped flicker, because its mirrors' flicker noise reaches past fs/2.
+     - serious
+     - ``ota1_loop`` prints ``inband_noise_pv2_estimate`` (an estimate from .noise: the output noise
+       referred to the input by the closed-loop gain at 1 kHz, summed at the odd multiples of fs/2 over
+       2 fB) at every corner in both modes. Sizes chosen with it in view: mirrors long enough to move
+       their flicker below fs/2 put their poles under the crossings (the plan's own finding); the excess
+       over 260 pV^2 is under 60 pV^2 against a total budget of 875 pV^2, about 0.3 dB of SNDR. The
+       model takes the measured figure.
+     - ``ota1_loop``: ``inband_noise_pv2_estimate``. Accepted with its cost; the model carries it.
+   * - R3-4
+     - The settling bench's warm-up did not do what its comment said: y1 started the step near 0 V,
+       not low.
+     - minor
+     - The sequence now sets the start on purpose (cycles 22 and 23), the comment says what it does,
+       and the run stops with no figure if y1 is more than 0.1 V from the intended start.
+     - ``settling``: ``start_0_v``, ``start_m05_v`` in its log. Fixed.
+   * - R3-5
+     - The four reference switches shared one size, so the VREFN gates carried a 64 um pMOS that they
+       do not need.
+     - minor
+     - Each reference switch is one device sized for the level it passes, as in the reference paper:
+       a pfet_01v8_lvt of W = WP to VREFP and an nfet_01v8_lvt of W = WN to VREFN.
+     - ``switches``: ``ref_settle_ns`` (row ``reference_settling``). Fixed.
+   * - R3-6
+     - The block benches drove the phases with 1 ns edges; the real phases have about 0.3 ns.
+     - minor
+     - R3-6-FIX
+     - R3-6-STATE

@@ -23,8 +23,18 @@ xcsn3 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
 xcsn4 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
 
 * top-plate switches: reset to VCMI on the early phase, onto the summing node in P2A
-xtrp tp VCMI P1A P1AB VDD VSS tgate WN=10 WP=4
-xtrn tn VCMI P1A P1AB VDD VSS tgate WN=10 WP=4
+* The reset switches are a tgate with a standard-Vt nMOS (10/0.15: 0.45 V with VDD - 0.45 V of drive
+* even at ss_cold), because while the top plate sits below ground at the start of the integration a
+* low-Vt nMOS leaks up to 128 ppm of Cs1 x 1 V at the fast and hot crossing; this one leaks 18 ppm.
+* The pMOS (lvt 4/0.35) is the tgate's, for charge balance.
+xtrpn tp P1A VCMI VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xtrpp tp P1AB VCMI VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xtrnn tn P1A VCMI VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xtrnp tn P1AB VCMI VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 xtsp tp sp P2A P2AB VDD VSS tgate WN=10 WP=4
 xtsn tn sn P2A P2AB VDD VSS tgate WN=10 WP=4
 

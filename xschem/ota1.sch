@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 720 -400 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l40 lab=pcp}
 T {pull-up of OUTP: 16 fingers on 10, n = 1.6} 760 -410 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=M15 L=0.3 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=M15 L=0.5 W=130 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l41 lab=pcp}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l42 lab=VBPC}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l44 lab=OUTP}
-T {cascode: Vdsat 0.14 V at ss_hot fast} 760 -210 0 0 0.2 0.2 {}
+T {cascode, 26 fingers of 5 um at L 0.5: L 0.3 left the OTA at 59.5 dB; 62.3 dB at tt now} 760 -210 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M11 L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l45 lab=OUTP}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 1220 -400 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l60 lab=pcn}
 T {pull-up of OUTN, as M13} 1260 -410 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M16 L=0.3 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M16 L=0.5 W=130 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l61 lab=pcn}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l62 lab=VBPC}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l63 lab=VDD}
