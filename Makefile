@@ -53,7 +53,7 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
 
 # corner crossings, outside CI: each block's shortest bench and the whole modulator at the two crossings
-# that the specification's ranges allow (benches/crossings.toml), on the schematic; results, misses too,
+# that the specification's ranges allow (benches/crossings.toml), the first integrator extracted; results, misses too,
 # in doc/crossings.rst
 CROSSINGS := ss_hivdd_cold_lowrc ff_lovdd_hot_highrc
 CROSSING_BENCHES := clock_gen switches comparator ota1_loop ota2_loop settling settling_leak bitstream
@@ -66,9 +66,9 @@ build/crossings/int1_network_probe.spice: spice/int1_network.spice
 	  $$1 ~ /^xtrn[np]$$/ && $$4 == "VCMI" { $$4 = "vcmi_lkn" } \
 	  tolower($$1) == ".ends" { print "vlkp vcmi_lkp VCMI 0"; print "vlkn vcmi_lkn VCMI 0" } { print }' $< > $@
 
-crossings: netlists build/crossings/int1_network_probe.spice
+crossings: netlists layout build/crossings/int1_network_probe.spice
 	@for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --schematic --corner $$corner -j $(JOBS) \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
 	    --out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
 	done
 	python3 scripts/crossings_table.py $(CROSSINGS:%=build/crossings/%) > doc/crossings.rst

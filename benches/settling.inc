@@ -57,7 +57,3 @@ xint2 vdd 0 y1p y1n vrefp vrefn vcmi vcm vbcm vbp vbpc vbnc
 + p1 p1b p2 p2b p1a p1ab p2a p2ab d db y2p y2n integrator2
 
 .include spice/integrator2.spice
-
-.save v(y1p) v(y1n) v(p1a) v(p1ab) v(p2a) v(p2ab) v(vinp) v(vinn) v(xint1.xnet.bp) v(xint1.xnet.bn)
-+ v(xint1.xnet.p1g) v(xint1.xnet.p1gb) v(xint1.xnet.xref.den) v(xint1.xnet.xref.denb)
-+ v(xint1.xnet.xref.dben) v(xint1.xnet.xref.dbenb) v(xint1.xnet.sp) v(xint1.xnet.sn)

@@ -7,6 +7,12 @@ xint1 vdd 0 vinp vinn vrefp vrefn vcmi vcm vbcm vbp vbpc vbnc
 + p1 p1b p2 p2b p1a p1ab p2a p2ab ch chb d db y1p y1n integrator1
 .include spice/integrator1.spice
 
+* Inner nets of int1_network's reference_switches go by their extracted names (xref_den): the bench
+* runs on the drawn cell's extraction, where the hierarchy is flat.
+.save v(y1p) v(y1n) v(p1a) v(p1ab) v(p2a) v(p2ab) v(vinp) v(vinn) v(xint1.xnet.bp) v(xint1.xnet.bn)
++ v(xint1.xnet.p1g) v(xint1.xnet.p1gb) v(xint1.xnet.xref_den) v(xint1.xnet.xref_denb)
++ v(xint1.xnet.xref_dben) v(xint1.xnet.xref_dbenb) v(xint1.xnet.sp) v(xint1.xnet.sn)
+
 .control
 set num_threads=1
 
@@ -116,8 +122,8 @@ echo "p2a_high_ns = $&p2a_high_ns"
 
 * non-overlap at the switch gates (DR-6): P2 of cycle 23 (D high) into P1 of cycle 24, then into P2
 let ta = tm - tclk / 4
-meas tran den_fall when v(xint1.xnet.xref.den) = half fall = 1 td = $&ta
-meas tran denb_rise when v(xint1.xnet.xref.denb) = half rise = 1 td = $&ta
+meas tran den_fall when v(xint1.xnet.xref_den) = half fall = 1 td = $&ta
+meas tran denb_rise when v(xint1.xnet.xref_denb) = half rise = 1 td = $&ta
 meas tran p2a_fall when v(p2a) = half fall = 1 td = $&ta
 meas tran p2ab_rise when v(p2ab) = half rise = 1 td = $&ta
 meas tran p1g_rise when v(xint1.xnet.p1g) = half rise = 1 td = $&ta
@@ -129,8 +135,8 @@ meas tran p1g_fall when v(xint1.xnet.p1g) = half fall = 1 td = $&tb
 meas tran p1gb_rise when v(xint1.xnet.p1gb) = half rise = 1 td = $&tb
 meas tran p1a_fall when v(p1a) = half fall = 1 td = $&tb
 meas tran p1ab_rise when v(p1ab) = half rise = 1 td = $&tb
-meas tran dben_rise when v(xint1.xnet.xref.dben) = half rise = 1 td = $&tb
-meas tran dbenb_fall when v(xint1.xnet.xref.dbenb) = half fall = 1 td = $&tb
+meas tran dben_rise when v(xint1.xnet.xref_dben) = half rise = 1 td = $&tb
+meas tran dbenb_fall when v(xint1.xnet.xref_dbenb) = half fall = 1 td = $&tb
 meas tran p2ab_fall24 when v(p2ab) = half fall = 1 td = $&tb
 let gaps = vector(8)
 let gaps[0] = p1g_rise - den_fall

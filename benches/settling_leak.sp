@@ -19,7 +19,7 @@ xota VDD VSS gp gn op on vcmc VBP VBPC VBNC ota1
 .ends
 .include build/crossings/int1_network_probe.spice
 
-.save i(v.xint1.xnet.vlkp) i(v.xint1.xnet.vlkn)
+.save v(p2a) i(v.xint1.xnet.vlkp) i(v.xint1.xnet.vlkn)
 
 .control
 set num_threads=1

@@ -39,8 +39,24 @@ Crossings lower than planned, settling short at ss_hot
    keeps 1 pF a side. The OTA's sampled thermal noise rises with the wider bandwidth; the model
    takes it from .noise when it is built.
 
+OTA1 DC gain 0.5 dB under its budget
+   Symptom: ``ota1_dc_gain`` (OTA1 alone, open loop) gave 59.5 to 59.9 dB at tt, ss_hot and ff_cold,
+   under the architecture's 60 dB within +-0.4 V. Cause: the pMOS output cascodes at L = 0.3 um had too
+   little intrinsic gain, which capped the output resistance on that side. Fix: the cascodes are 26
+   fingers of 5 um at L = 0.5 um; the gain is 61.3 to 67.8 dB on the schematic at all four corners, and
+   the phase margins moved by under 2 degrees.
+
 Switches
 --------
+
+Reset switch leaking while the top plate sits below ground
+   Symptom: at the fast and hot crossing (ff, 1.71 V, 85 C), ``settling_leak`` measured 128 ppm of
+   Cs1 x 1 V through one side's top-plate reset switch over the first 38 ns of the largest step, and
+   91 ppm between the sides. Cause: the integration kick takes the top plate and summing node to
+   -0.15 V, so the open low-Vt nMOS, gate at 0 V, sees 0.15 V of gate drive against a threshold near
+   0.3 V. Fix: the reset nMOS is standard-Vt (it passes only VCMI = 0.45 V); 18 ppm a side and 3 ppm
+   between the sides at that crossing, schematic.
+
 
 Transmission gates dead near mid-rail at ss_cold
    Symptom: at 1.71 V and -40 C, a 10 um ``nfet_01v8_lvt`` alone gives 23 kohm and a
@@ -107,8 +123,39 @@ Offset against speed
    The first cut (input pair L 0.5 um, latch L 0.3 um) decided in 1.24 ns at ss_hot. The input pair
    went to 8/1 um and the latch to L 0.5 um for offset: 2.1 ns at ss_hot and 2.58 mV sigma at tt.
 
+Layout
+------
+
+Metal1 under its least area at the generators' gate pads
+   Symptom: Magic and KLayout reported m1.6 at every unused gate contact and via.5a at every via1 on
+   the kit generators' 0.23 um stripes. Cause: an isolated gate pad has 0.067 to 0.071 um2 of metal1,
+   under 0.083 um2, and the stripes are narrower than a via1's metal1 enclosure. Fix: OTA1 puts a
+   0.26 x 0.32 um metal1 patch under every via1 and on every gate pad; int1_network draws only the
+   lower gate contact (``topc 0``). Tap contacts are inset 0.15 um from the tap's end (licon.7).
+
+One gate bus merged VCMC with the diode nets
+   Symptom: LVS of ``ota1`` merged VCMC with da and db. Cause: a gate net's metal2 piece ran from its
+   first finger to its last, and the quarter slices at both ends of a mirror row made VCMC's piece
+   cross the da and db gates. Fix: one metal2 piece for each run of adjacent fingers of one net.
+
+Top cell renamed by ``save``
+   Symptom: signoff found no cell ``int1_network`` in the GDS, only one named after its path.
+   Cause: ``save build/layout/int1_network`` before ``gds write`` renames the top cell to the path.
+   Fix: the scripts end with ``gds write`` alone.
+
+MIM plates too close to the trunks
+   Symptom: capm.2b_a and capm.11 errors along the array's left edge. Cause: the metal3 trunks ran
+   1.1 um from the dummy units' bottom plates. Fix: the trunks moved 1 um further out.
+
 Tools and benches
 -----------------
+
+Loop servo settling on a second operating point
+   Symptom: ``ota1_dc_gain`` stopped with its output at -1.67 V differential when asked for +-0.4 V.
+   Cause: its DC servo on the inverting input had no clamp, and ngspice found a solution with that
+   input some 200 V below ground. Fix: the servos are clamped within the supply, the input one to
+   0.9 V; the bench still stops with no figure if the servos miss their levels.
+
 
 xschem netlists a cell's parameters only through its symbol
    Symptom: a leaf netlisted on its own (``top_is_subckt``) loses its parameters from the ``.subckt``
