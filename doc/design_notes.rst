@@ -46,6 +46,16 @@ OTA1 DC gain 0.5 dB under its budget
    fingers of 5 um at L = 0.5 um; the gain is 61.3 to 67.8 dB on the schematic at all four corners, and
    the phase margins moved by under 2 degrees.
 
+Input pair out of saturation at the fast, hot, low-supply crossing
+   Symptom: at ff, 1.71 V, 85 C with high passives, ``int1_settling`` gave 1.75 % (extracted), OTA1's
+   integration crossing fell from 61 to 21 MHz in fast mode and OTA1 alone had 56 dB of DC gain, with
+   the supply current unchanged. Cause: the low-Vt input pair's Vsg falls faster than the standard-Vt
+   nMOS diode loads' Vgs at that corner, so the pair kept only 0.13 V of Vsd (VCMI + Vsg - Vgs) and
+   sat at the edge of saturation; VCMI is fixed at 0.45 V by the specification's port table. Fix: the
+   nMOS diodes, mirrors and CMFB slices of both OTAs are nfet_01v8_lvt at the same sizes, and so is
+   the VBCM replica in ``bias``; the pair keeps 0.2 V there, and OTA1 alone gains 59.7 dB there and
+   61.5 to 68 dB at the four corners of the specification (schematic).
+
 Switches
 --------
 

@@ -151,7 +151,7 @@ proc rep {n x} { return [lrepeat $n $x] }
 set nW 2.0
 set pW 5.0
 
-# nMOS mirror rows: 16 two-finger units of M3 (a), M5 (b), M9 (c) with one centroid:
+# nMOS mirror rows (low Vt, as the schematic): 16 two-finger units of M3 (a), M5 (b), M9 (c) with one centroid:
 # c a b c b a c a b c a b c b a c; the CMFB slice's two units at the ends, dummies beyond them.
 set pat {c a b c b a c a b c a b c b a c}
 foreach row {a b} cy {2.45 6.15} {
@@ -164,7 +164,7 @@ foreach row {a b} cy {2.45 6.15} {
     foreach u $pat { lappend drains $m($u) }
     lappend drains $m(c)
     set gates [concat VCMC [rep 16 $g] VCMC]
-    mos nm$row sky130_fd_pr__nfet_01v8 $nW 0.5 38 0 $cy \
+    mos nm$row sky130_fd_pr__nfet_01v8_lvt $nW 0.5 38 0 $cy \
         [unit_stripes VSS $drains] [unit_gates =VSS $gates] {} \
         [list VSS 0.63 $m(a) 0.21 $m(b) -0.21 $m(c) -0.63]
 }

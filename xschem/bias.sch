@@ -124,12 +124,12 @@ C {devices/lab_pin.sym} 1620 -400 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l64 lab=VBCM}
 T {replica leg, 5 or 10 uA} 1660 -410 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -200 0 0 {name=MN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -230 0 1 {name=l65 lab=VBCM}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l66 lab=VBCM}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 1620 -170 0 1 {name=l68 lab=VSS}
-T {replica of one diode-load finger at its current: CMFB level} 1660 -210 0 0 0.2 0.2 {}
+T {replica of one diode-load finger at its current, low Vt as the OTA mirrors: CMFB level} 1660 -210 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -460 0 0 {name=C1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -490 0 1 {name=l69 lab=VDD}

@@ -39,28 +39,28 @@ C {devices/lab_pin.sym} 360 -400 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 360 -370 0 1 {name=l12 lab=db}
 T {as M1; bulk on source} 400 -410 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=M3 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=M3 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l13 lab=da}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l14 lab=da}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l16 lab=VSS}
-T {diode load: Vdsat 0.15 V at ss_hot fast; pole near 1 GHz} -140 -260 0 0 0.2 0.2 {}
+T {diode load, low Vt: its lower Vgs leaves the input pair 0.2 V of Vsd at ff, 1.71 V, 85 C (0.13 V with standard Vt); pole near 1 GHz} -140 -260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 340 -200 0 0 {name=M4 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 -200 0 0 {name=M4 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 -230 0 1 {name=l17 lab=db}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l18 lab=db}
 C {devices/lab_pin.sym} 360 -200 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 360 -170 0 1 {name=l20 lab=VSS}
 T {as M3} 400 -210 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M5 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=M5 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l21 lab=pa}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l22 lab=da}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l24 lab=VSS}
 T {1:1 copy of M3 into the pMOS diode} -140 -60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=M6 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 0 0 0 {name=M6 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 -30 0 1 {name=l25 lab=pb}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l26 lab=db}
 C {devices/lab_pin.sym} 360 0 0 1 {name=l27 lab=VSS}
@@ -102,14 +102,14 @@ C {devices/lab_pin.sym} 720 0 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l48 lab=ncp}
 T {cascode: carries mirror and slice, 16 fingers} 760 -10 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M9 L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 200 0 0 {name=M9 L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 170 0 1 {name=l49 lab=ncp}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l50 lab=da}
 C {devices/lab_pin.sym} 660 200 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 660 230 0 1 {name=l52 lab=VSS}
 T {pull-down of OUTP: 12 fingers on 10, three quarters of n} 520 250 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=M9S L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 200 0 0 {name=M9S L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l53 lab=ncp}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l54 lab=VCMC}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l55 lab=VSS}
@@ -137,14 +137,14 @@ C {devices/lab_pin.sym} 1220 0 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l68 lab=ncn}
 T {as M11} 1260 -10 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1140 200 0 0 {name=M10 L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 200 0 0 {name=M10 L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 170 0 1 {name=l69 lab=ncn}
 C {devices/lab_pin.sym} 1120 200 0 0 {name=l70 lab=db}
 C {devices/lab_pin.sym} 1160 200 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 1160 230 0 1 {name=l72 lab=VSS}
 T {pull-down of OUTN, as M9} 1060 250 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1340 200 0 0 {name=M10S L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 200 0 0 {name=M10S L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1360 170 0 1 {name=l73 lab=ncn}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l74 lab=VCMC}
 C {devices/lab_pin.sym} 1360 200 0 1 {name=l75 lab=VSS}
