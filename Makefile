@@ -52,12 +52,11 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym
 	  build/netlists/wrap/top_$*.spice > $@
 	@grep -qi '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
 
-# corner crossings, outside CI: each block's shortest bench and the whole modulator at the two crossings
+# corner crossings, outside CI (make -j4 crossings): each block's shortest bench and the whole modulator at the two crossings
 # that the specification's ranges allow (benches/crossings.toml), the first integrator extracted; results, misses too,
 # in doc/crossings.rst
 CROSSINGS := ss_hivdd_cold_lowrc ff_lovdd_hot_highrc
 CROSSING_BENCHES := clock_gen switches comparator ota1_loop ota2_loop settling settling_leak bitstream
-JOBS ?= 4
 
 build/crossings/int1_network_probe.spice: spice/int1_network.spice
 	@mkdir -p build/crossings
@@ -66,12 +65,16 @@ build/crossings/int1_network_probe.spice: spice/int1_network.spice
 	  $$1 ~ /^xtrn[np]$$/ && $$4 == "VCMI" { $$4 = "vcmi_lkn" } \
 	  tolower($$1) == ".ends" { print "vlkp vcmi_lkp VCMI 0"; print "vlkn vcmi_lkn VCMI 0" } { print }' $< > $@
 
-crossings: netlists layout build/crossings/int1_network_probe.spice
-	@for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
-	    --out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.log; \
-	done
+CROSS_LOGS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)/$(b).log))
+
+crossings: $(CROSS_LOGS)
 	python3 scripts/crossings_table.py $(CROSSINGS:%=build/crossings/%) > doc/crossings.rst
+
+# one bench at one crossing, its own run folder; a miss or a failed run is kept in the log for the table
+build/crossings/%.log: | netlists layout build/crossings/int1_network_probe.spice
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
+	  --out build/crossings/$* > $@ 2>&1; echo "signoff sim exit status $$?" >> $@
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 """Write doc/crossings.rst from the logs of `make crossings` (generated file: rerun `make crossings`).
 
-Each argument is one crossing's output folder, build/crossings/CORNER, next to the log CORNER.log that
-`signoff sim` printed. Every 'row' line of the log goes into the table as signoff wrote it, misses and runs
-that gave no value too. A corner whose log is missing or holds no row line makes this script fail.
+Each argument is one crossing's folder, build/crossings/CORNER, holding BENCH.log (what `signoff sim` printed
+for that bench, and its exit status) and BENCH/ (its run folder). Every 'row' line of a log goes into the
+table as signoff wrote it, misses and runs that gave no value too. A bench whose log holds no row line, or
+a corner with no log, makes this script fail.
 """
 import re
 import subprocess
@@ -23,7 +24,7 @@ def rows_of(log):
 
 def leak_lines(folder):
     lines = []
-    for log in sorted(folder.glob("spec/settling_leak/*/run.log")):
+    for log in sorted(folder.glob("settling_leak/spec/settling_leak/*/run.log")):
         for line in log.read_text().splitlines():
             if line.startswith("start d22") or line.startswith("reset_leak"):
                 lines.append(f"{log.parent.name}: {line.strip()}")
@@ -44,16 +45,17 @@ def main(folders):
            "Each line is signoff's own verdict on a row; a row that gave no value is listed as such.", ""]
     for folder in map(Path, folders):
         corner = folder.name
-        log = folder.parent / f"{corner}.log"
-        if not log.is_file():
-            sys.exit(f"crossings_table: no log {log}")
-        rows = rows_of(log)
-        if not rows:
-            sys.exit(f"crossings_table: no row line in {log}")
+        logs = sorted(folder.glob("*.log"))
+        if not logs:
+            sys.exit(f"crossings_table: no bench log in {folder}")
         out += [corner, "-" * len(corner), "", ".. list-table::", "   :header-rows: 1", "",
-                "   * - Row", "     - Verdict"]
-        for name, verdict in rows:
-            out += [f"   * - {name}", f"     - {verdict}"]
+                "   * - Bench", "     - Row", "     - Verdict"]
+        for log in logs:
+            rows = rows_of(log)
+            if not rows:
+                sys.exit(f"crossings_table: no row line in {log}")
+            for name, verdict in rows:
+                out += [f"   * - {log.stem}", f"     - {name}", f"     - {verdict}"]
         out.append("")
         leaks = leak_lines(folder)
         if leaks:
