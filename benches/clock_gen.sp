@@ -89,6 +89,29 @@ let ch_cross_dev_v = max(abs(v_x1 - vh), abs(v_x2 - vh))
 let ch_delay_ns = (t_x1 - t_p1r)*1e9
 let i_avg_ua = -iavg*1e6
 let f_mhz = 1e-6/tper
+
+* 10-90 % edges of the loaded outputs, first rise and fall in the window
+let v10 = 0.2*vh
+let v90 = 1.8*vh
+let emax = 0
+let emin = 1
+foreach node p1 p1b p2 p2b p1a p1ab p2a p2ab
+  meas tran er trig v($node) val=$&v10 rise=1 td=$&tm targ v($node) val=$&v90 rise=1 td=$&tm
+  meas tran ef trig v($node) val=$&v90 fall=1 td=$&tm targ v($node) val=$&v10 fall=1 td=$&tm
+  let emax = max(emax, max(er, ef))
+  let emin = min(emin, min(er, ef))
+  if $node eq p1
+    let edge_p1_rise_ns = er*1e9
+    let edge_p1_fall_ns = ef*1e9
+  end
+end
+let edge_p_max_ns = emax*1e9
+let edge_p_min_ns = emin*1e9
+meas tran er_ch trig v(ch) val=$&v10 rise=1 td=$&tm targ v(ch) val=$&v90 rise=1 td=$&tm
+meas tran ef_ch trig v(ch) val=$&v90 fall=1 td=$&tm targ v(ch) val=$&v10 fall=1 td=$&tm
+meas tran er_chb trig v(chb) val=$&v10 rise=1 td=$&tm targ v(chb) val=$&v90 rise=1 td=$&tm
+meas tran ef_chb trig v(chb) val=$&v90 fall=1 td=$&tm targ v(chb) val=$&v10 fall=1 td=$&tm
+let edge_ch_max_ns = 1e9*max(max(er_ch, ef_ch), max(er_chb, ef_chb))
 echo "f_mhz = $&f_mhz"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "nonoverlap_tg_ns = $&nonoverlap_tg_ns"
@@ -101,5 +124,10 @@ echo "ch_skew_ns = $&ch_skew_ns"
 echo "ch_cross_dev_v = $&ch_cross_dev_v"
 echo "ch_delay_ns = $&ch_delay_ns"
 echo "i_avg_ua = $&i_avg_ua"
+echo "edge_p1_rise_ns = $&edge_p1_rise_ns"
+echo "edge_p1_fall_ns = $&edge_p1_fall_ns"
+echo "edge_p_min_ns = $&edge_p_min_ns"
+echo "edge_p_max_ns = $&edge_p_max_ns"
+echo "edge_ch_max_ns = $&edge_ch_max_ns"
 .endc
 .end

@@ -1,7 +1,13 @@
 comparator: decisions for +-1 mV and full-scale inputs, decision time, kickback, supply current
-* CLK at 11.2896 MHz from a pulse source through 50 ohm with 1 ns edges; strobe at each rise.
-* Each input from a source through 2 kohm with a 2 pF MIM cap to ground (OTA2 output and its load).
-* The differential input changes just after each fall of CLK (in reset) and is held through the strobe.
+* CLK at 11.2896 MHz from a pulse source through 50 ohm with the edges of clock_gen's loaded P1 at tt
+* (10-90 % 0.65 ns rising, 0.50 ns falling, so linear ramps of 0.81 and 0.63 ns); strobe at each rise.
+* Each input from a source through 2.2 kohm with a 1.4 pF MIM cap to ground, for OTA2's output in P1
+* (held, with Ci2, its load and the CMFB caps). An AC current into OTA2's outputs in that state reads a
+* flat 2.14 kohm (tt) and 2.24 kohm (ss_hot) in the slow mode and 1.38 kohm in the fast mode, falling off
+* above 55 to 130 MHz to 1.2 to 1.6 pF at 1 GHz (1.41 pF at tt). The slow mode's resistance at the fast
+* clock gives the slower recovery.
+* A copy of each source network without the comparator gives the kickback as the difference.
+* The differential input changes 5 ns after each fall of CLK (in reset) and is held through the strobe.
 * Cycle 0 (-100 mV) sets D = 0. Cycles 1 to 15 are +-1 mV, mostly alternating, with one +0.9 V and one
 * -0.9 V cycle (full scale) and two repeated signs (cycles 11 and 13) to show that no decision leans on
 * the previous one. The decision time is taken at every cycle whose sign differs from the one before.
@@ -9,6 +15,8 @@ comparator: decisions for +-1 mV and full-scale inputs, decision time, kickback,
 .param fclk = 11.2896e6
 .param tp = {1/fclk}
 .param vcm = 0.9
+.param trr = 0.81n
+.param trf = 0.63n
 .param d0 = -0.1
 .param d1 = 1m
 .param d2 = -1m
@@ -29,45 +37,51 @@ comparator: decisions for +-1 mV and full-scale inputs, decision time, kickback,
 xdut vdd 0 clk inp inn d db dout comparator
 
 vvdd vdd 0 {vdd}
-vclk clks 0 pulse(0 {vdd} {tp/2} 1n 1n {tp/2-1n} {tp})
+vclk clks 0 pulse(0 {vdd} {tp/2} {trr} {trf} {tp/2-trr} {tp})
 rclk clks clk 50
 
 vsp sp 0 pwl(0 {vcm+d0/2}
-+ {1*tp+1n} {vcm+d0/2} {1*tp+2n} {vcm+d1/2}
-+ {2*tp+1n} {vcm+d1/2} {2*tp+2n} {vcm+d2/2}
-+ {3*tp+1n} {vcm+d2/2} {3*tp+2n} {vcm+d3/2}
-+ {4*tp+1n} {vcm+d3/2} {4*tp+2n} {vcm+d4/2}
-+ {5*tp+1n} {vcm+d4/2} {5*tp+2n} {vcm+d5/2}
-+ {6*tp+1n} {vcm+d5/2} {6*tp+2n} {vcm+d6/2}
-+ {7*tp+1n} {vcm+d6/2} {7*tp+2n} {vcm+d7/2}
-+ {8*tp+1n} {vcm+d7/2} {8*tp+2n} {vcm+d8/2}
-+ {9*tp+1n} {vcm+d8/2} {9*tp+2n} {vcm+d9/2}
-+ {10*tp+1n} {vcm+d9/2} {10*tp+2n} {vcm+d10/2}
-+ {11*tp+1n} {vcm+d10/2} {11*tp+2n} {vcm+d11/2}
-+ {12*tp+1n} {vcm+d11/2} {12*tp+2n} {vcm+d12/2}
-+ {13*tp+1n} {vcm+d12/2} {13*tp+2n} {vcm+d13/2}
-+ {14*tp+1n} {vcm+d13/2} {14*tp+2n} {vcm+d14/2}
-+ {15*tp+1n} {vcm+d14/2} {15*tp+2n} {vcm+d15/2})
++ {1*tp+5n} {vcm+d0/2} {1*tp+6n} {vcm+d1/2}
++ {2*tp+5n} {vcm+d1/2} {2*tp+6n} {vcm+d2/2}
++ {3*tp+5n} {vcm+d2/2} {3*tp+6n} {vcm+d3/2}
++ {4*tp+5n} {vcm+d3/2} {4*tp+6n} {vcm+d4/2}
++ {5*tp+5n} {vcm+d4/2} {5*tp+6n} {vcm+d5/2}
++ {6*tp+5n} {vcm+d5/2} {6*tp+6n} {vcm+d6/2}
++ {7*tp+5n} {vcm+d6/2} {7*tp+6n} {vcm+d7/2}
++ {8*tp+5n} {vcm+d7/2} {8*tp+6n} {vcm+d8/2}
++ {9*tp+5n} {vcm+d8/2} {9*tp+6n} {vcm+d9/2}
++ {10*tp+5n} {vcm+d9/2} {10*tp+6n} {vcm+d10/2}
++ {11*tp+5n} {vcm+d10/2} {11*tp+6n} {vcm+d11/2}
++ {12*tp+5n} {vcm+d11/2} {12*tp+6n} {vcm+d12/2}
++ {13*tp+5n} {vcm+d12/2} {13*tp+6n} {vcm+d13/2}
++ {14*tp+5n} {vcm+d13/2} {14*tp+6n} {vcm+d14/2}
++ {15*tp+5n} {vcm+d14/2} {15*tp+6n} {vcm+d15/2})
 vsn sn 0 pwl(0 {vcm-d0/2}
-+ {1*tp+1n} {vcm-d0/2} {1*tp+2n} {vcm-d1/2}
-+ {2*tp+1n} {vcm-d1/2} {2*tp+2n} {vcm-d2/2}
-+ {3*tp+1n} {vcm-d2/2} {3*tp+2n} {vcm-d3/2}
-+ {4*tp+1n} {vcm-d3/2} {4*tp+2n} {vcm-d4/2}
-+ {5*tp+1n} {vcm-d4/2} {5*tp+2n} {vcm-d5/2}
-+ {6*tp+1n} {vcm-d5/2} {6*tp+2n} {vcm-d6/2}
-+ {7*tp+1n} {vcm-d6/2} {7*tp+2n} {vcm-d7/2}
-+ {8*tp+1n} {vcm-d7/2} {8*tp+2n} {vcm-d8/2}
-+ {9*tp+1n} {vcm-d8/2} {9*tp+2n} {vcm-d9/2}
-+ {10*tp+1n} {vcm-d9/2} {10*tp+2n} {vcm-d10/2}
-+ {11*tp+1n} {vcm-d10/2} {11*tp+2n} {vcm-d11/2}
-+ {12*tp+1n} {vcm-d11/2} {12*tp+2n} {vcm-d12/2}
-+ {13*tp+1n} {vcm-d12/2} {13*tp+2n} {vcm-d13/2}
-+ {14*tp+1n} {vcm-d13/2} {14*tp+2n} {vcm-d14/2}
-+ {15*tp+1n} {vcm-d14/2} {15*tp+2n} {vcm-d15/2})
-rsp sp inp 2k
-rsn sn inn 2k
-xcp inp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
-xcn inn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
++ {1*tp+5n} {vcm-d0/2} {1*tp+6n} {vcm-d1/2}
++ {2*tp+5n} {vcm-d1/2} {2*tp+6n} {vcm-d2/2}
++ {3*tp+5n} {vcm-d2/2} {3*tp+6n} {vcm-d3/2}
++ {4*tp+5n} {vcm-d3/2} {4*tp+6n} {vcm-d4/2}
++ {5*tp+5n} {vcm-d4/2} {5*tp+6n} {vcm-d5/2}
++ {6*tp+5n} {vcm-d5/2} {6*tp+6n} {vcm-d6/2}
++ {7*tp+5n} {vcm-d6/2} {7*tp+6n} {vcm-d7/2}
++ {8*tp+5n} {vcm-d7/2} {8*tp+6n} {vcm-d8/2}
++ {9*tp+5n} {vcm-d8/2} {9*tp+6n} {vcm-d9/2}
++ {10*tp+5n} {vcm-d9/2} {10*tp+6n} {vcm-d10/2}
++ {11*tp+5n} {vcm-d10/2} {11*tp+6n} {vcm-d11/2}
++ {12*tp+5n} {vcm-d11/2} {12*tp+6n} {vcm-d12/2}
++ {13*tp+5n} {vcm-d12/2} {13*tp+6n} {vcm-d13/2}
++ {14*tp+5n} {vcm-d13/2} {14*tp+6n} {vcm-d14/2}
++ {15*tp+5n} {vcm-d14/2} {15*tp+6n} {vcm-d15/2})
+rsp sp inp 2.2k
+rsn sn inn 2.2k
+xcp inp 0 sky130_fd_pr__cap_mim_m3_1 W=26.08 L=26.08 MF=1 m=1
+xcn inn 0 sky130_fd_pr__cap_mim_m3_1 W=26.08 L=26.08 MF=1 m=1
+
+* the same source networks, unloaded
+rspr sp inpr 2.2k
+rsnr sn innr 2.2k
+xcpr inpr 0 sky130_fd_pr__cap_mim_m3_1 W=26.08 L=26.08 MF=1 m=1
+xcnr innr 0 sky130_fd_pr__cap_mim_m3_1 W=26.08 L=26.08 MF=1 m=1
 
 * loads: D and DB four NAND2 inputs with wiring (60 fF), DOUT a dfxtp_1 D input with wiring (30 fF)
 xcd d 0 sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33 MF=1 m=1
@@ -79,12 +93,13 @@ xcdout dout 0 sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1 m=1
 
 .control
 set num_threads=1
-save v(clk) v(inp) v(inn) v(sp) v(sn) v(d) v(db) v(dout) i(vvdd) v(vdd)
-let tstop = (ncyc + 0.5)*tpc
+save v(clk) v(inp) v(inn) v(inpr) v(innr) v(d) v(db) v(dout) i(vvdd) v(vdd)
+let tstop = (ncyc + 0.6)*tpc
 tran 10p $&tstop 0 20p
 let vh = v(vdd)[0]/2
-let kpv = v(inp) - v(sp)
-let knv = v(inn) - v(sn)
+let kpv = v(inp) - v(inpr)
+let knv = v(inn) - v(innr)
+let kdv = kpv - knv
 * expected sign of each cycle (cycle 0 sets the state and is not judged)
 let sgn = vector(ncyc)
 let sgn[0] = -1
@@ -105,13 +120,17 @@ let sgn[14] = -1
 let sgn[15] = 1
 let wrong = 0
 let tworst = 0
-let kick = 0
-let kickpk = 0
+let fullscale = vector(ncyc)*0
+let fullscale[5] = 1
+let fullscale[8] = 1
+let kickfs = 0
+let kicksmall = 0
+let kicksingle = 0
+let kickstrobe = 0
 let k = 0
 while k < ncyc
   let ts = tpc/2 + k*tpc
   let te = ts + tpc/2 - 0.2e-9
-  let tn = ts + tpc/2 + 0.5e-9
   meas tran dk find v(d) at=$&te
   meas tran dbk find v(db) at=$&te
   meas tran doutk find v(dout) at=$&te
@@ -144,21 +163,24 @@ while k < ncyc
       meas tran tddb trig v(clk) val=$&vh td=$&ts rise=1 targ v(db) val=$&vh td=$&ts cross=1
       let tworst = max(tworst, max(tdd, tddb))
     end
-    meas tran kp find kpv at=$&te
-    meas tran kn find knv at=$&te
-    if abs(kp) > kick
-      let kick = abs(kp)
+    * the strobe and the reset, up to the next input change
+    let tk = ts + tpc/2 + 4.5e-9
+    meas tran kds find kdv at=$&te
+    let kickstrobe = max(kickstrobe, abs(kds))
+    meas tran kdmax max kdv from=$&ts to=$&tk
+    meas tran kdmin min kdv from=$&ts to=$&tk
+    if fullscale[k] > 0
+      let kickfs = max(kickfs, max(kdmax, -kdmin))
+    else
+      let kicksmall = max(kicksmall, max(kdmax, -kdmin))
     end
-    if abs(kn) > kick
-      let kick = abs(kn)
-    end
-    meas tran kpmax max kpv from=$&ts to=$&te
-    meas tran kpmin min kpv from=$&ts to=$&te
-    meas tran knmax max knv from=$&ts to=$&te
-    meas tran knmin min knv from=$&ts to=$&te
-    let kickpk = max(kickpk, max(max(kpmax, -kpmin), max(knmax, -knmin)))
+    meas tran kpmax max kpv from=$&ts to=$&tk
+    meas tran kpmin min kpv from=$&ts to=$&tk
+    meas tran knmax max knv from=$&ts to=$&tk
+    meas tran knmin min knv from=$&ts to=$&tk
+    let kicksingle = max(kicksingle, max(max(kpmax, -kpmin), max(knmax, -knmin)))
     let sk = sgn[k]
-    echo "cycle $&k sign $&sk ok $&ok t_d $&tdd t_db $&tddb kick_end $&kp $&kn"
+    echo "cycle $&k sign $&sk ok $&ok t_d $&tdd t_db $&tddb kick_diff_peak $&kdmax $&kdmin end_of_p1 $&kds"
   end
   let k = k + 1
 end
@@ -167,13 +189,20 @@ let t2 = tpc/2 + ncyc*tpc
 meas tran iavg avg i(vvdd) from=$&t1 to=$&t2
 let t_decision_ns = tworst*1e9
 let wrong_decisions = wrong
-let kickback_mv = kick*1e3
-let kick_peak_mv = kickpk*1e3
+* kickback: peak differential disturbance over the strobe and the reset, in the +-1 mV cycles (the
+* decisions it can upset) and in the full-scale ones; the worst single input, mostly common mode;
+* and the differential part left at the end of the strobe phase
+let kickback_mv = kicksmall*1e3
+let kickback_fs_mv = kickfs*1e3
+let kick_single_mv = kicksingle*1e3
+let kick_end_p1_uv = kickstrobe*1e6
 let i_avg_ua = -iavg*1e6
 echo "t_decision_ns = $&t_decision_ns"
 echo "wrong_decisions = $&wrong_decisions"
 echo "kickback_mv = $&kickback_mv"
-echo "kick_peak_mv = $&kick_peak_mv"
+echo "kickback_fs_mv = $&kickback_fs_mv"
+echo "kick_single_mv = $&kick_single_mv"
+echo "kick_end_p1_uv = $&kick_end_p1_uv"
 echo "i_avg_ua = $&i_avg_ua"
 .endc
 .end

@@ -1,6 +1,8 @@
 comparator_offset: input offset of one mismatch sample from an up and a down differential ramp
-* CLK at 11.2896 MHz from a pulse source through 50 ohm with 1 ns edges; strobe at each rise.
-* Each input from a source through 2 kohm with a 2 pF MIM cap to ground (OTA2 output and its load).
+* CLK at 11.2896 MHz from a pulse source through 50 ohm with the edges of clock_gen's loaded P1 at tt
+* (10-90 % 0.65 ns rising, 0.50 ns falling, so linear ramps of 0.81 and 0.63 ns); strobe at each rise.
+* Each input from a source through 2.2 kohm with a 1.4 pF MIM cap to ground, OTA2's output in P1 as in
+* the comparator bench.
 * The differential input holds -40 mV for two cycles, ramps to +40 mV over 320 cycles (0.25 mV a cycle),
 * and back to -40 mV over 320 cycles. The threshold of each ramp is the midpoint of the inputs at the
 * last strobe before D flips and at the strobe that flips it; the offset is the mean of the two,
@@ -10,6 +12,8 @@ comparator_offset: input offset of one mismatch sample from an up and a down dif
 .param fclk = 11.2896e6
 .param tp = {1/fclk}
 .param vcm = 0.9
+.param trr = 0.81n
+.param trf = 0.63n
 .param vlo = -40m
 .param vhi = 40m
 .param nramp = 320
@@ -17,15 +21,15 @@ comparator_offset: input offset of one mismatch sample from an up and a down dif
 xdut vdd 0 clk inp inn d db dout comparator
 
 vvdd vdd 0 {vdd}
-vclk clks 0 pulse(0 {vdd} {tp/2} 1n 1n {tp/2-1n} {tp})
+vclk clks 0 pulse(0 {vdd} {tp/2} {trr} {trf} {tp/2-trr} {tp})
 rclk clks clk 50
 
 vsp sp 0 pwl(0 {vcm+vlo/2} {(2.25)*tp} {vcm+vlo/2} {(2.25+nramp)*tp} {vcm+vhi/2} {(2.25+2*nramp)*tp} {vcm+vlo/2})
 vsn sn 0 pwl(0 {vcm-vlo/2} {(2.25)*tp} {vcm-vlo/2} {(2.25+nramp)*tp} {vcm-vhi/2} {(2.25+2*nramp)*tp} {vcm-vlo/2})
-rsp sp inp 2k
-rsn sn inn 2k
-xcp inp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
-xcn inn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
+rsp sp inp 2.2k
+rsn sn inn 2.2k
+xcp inp 0 sky130_fd_pr__cap_mim_m3_1 W=26.08 L=26.08 MF=1 m=1
+xcn inn 0 sky130_fd_pr__cap_mim_m3_1 W=26.08 L=26.08 MF=1 m=1
 
 * loads: D and DB four NAND2 inputs with wiring (60 fF), DOUT a dfxtp_1 D input with wiring (30 fF)
 xcd d 0 sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33 MF=1 m=1

@@ -1,4 +1,4 @@
-switches: tgate and chopper on-resistance at DC, reference_switches transient on 2 pF and 0.5 pF
+switches: tgate, chopper and reference switch on-resistance at DC, reference_switches transient on 2 pF and 0.5 pF
 
 * Supplies and fixed levels from the bench
 vdd vdd 0 {vdd}
@@ -24,11 +24,16 @@ xtt a tt en enb vdd 0 tgate WN=10 WP=4
 * a 4/8 input switch, too weak at ss_cold, for comparison
 vt48 a t48 dc 1m
 xt48 a t48 en enb vdd 0 tgate WN=4 WP=8
-* reference tgate of integrator 1, WN 16 WP 64: on, and off against 0.4 V
-vtr a tr dc 1m
-xtr a tr en enb vdd 0 tgate WN=16 WP=64
-vlk lk 0 0.4
-xtoff a lk enb en vdd 0 tgate WN=16 WP=64
+* reference switches of integrator 1 (WN 16, WP 64) through their own gating, P2 and D high:
+* the pMOS passes VREFP (read at 1.4 V), the nMOS VREFN (read at 0.4 V)
+vrfp a rfbp dc 1m
+vrfn a rfbn dc 1m
+xrf vdd 0 enb en en enb a a rfbp rfbn nrf1 nrf2 nrf3 nrf4 reference_switches WN=16 WP=64
+* the same cell with P2 low, BP swept against VREFN at 0.4 V and VREFP at 1.4 V: leakage of the off devices
+vlk lkbp a dc 0
+vlkn lkn 0 0.4
+vlkp lkp 0 1.4
+xrfoff vdd 0 enb enb en enb lkp lkn lkbp nlk1 nlk2 nlk3 nlk4 nlk5 reference_switches WN=16 WP=64
 * output chopper WN 80 WP 120, CH = 1 (AP-BP) and CH = 0 (AP-BN)
 vcp1 a cp1 dc 1m
 xco1 vdd 0 en enb a nc1 cp1 nc2 chopper WN=80 WP=120
@@ -44,21 +49,24 @@ xci vdd 0 en enb a nc5 ci nc6 chopper WN=4 WP=4
 vnc5 nc5 vmid 0
 vnc6 nc6 vmid 0
 
-* gate load that an output chopper puts on CH: lines held at 0.9 V, CH and CHB swapped at 20 ns
-vch chs 0 pulse(0 {vdd} 20n 0.3n 0.3n 40n 100n)
-vchb chbs 0 pulse({vdd} 0 20n 0.3n 0.3n 40n 100n)
+* gate load that an output chopper puts on CH: lines held at 0.9 V, CH and CHB swapped at 20 ns with
+* clock_gen's CH edge at tt (10-90 % 1.02 ns, a linear ramp of 1.27 ns)
+vch chs 0 pulse(0 {vdd} 20n 1.27n 1.27n 40n 100n)
+vchb chbs 0 pulse({vdd} 0 20n 1.27n 1.27n 40n 100n)
 rch chs ch 50
 rchb chbs chb 50
 xcg vdd 0 ch chb vmid vmid vmid vmid chopper WN=80 WP=120
 
 * ---------------- reference switches, transient ----------------
-* phases as clock_gen gives them: through 50 ohm, 0.3 ns edges, 1.5 ns gap between 50 % points
-.param tr = 0.3n
+* phases as clock_gen gives them: through 50 ohm, 1.5 ns gap between 50 % points, and the edges of its
+* loaded P1 at tt (10-90 % 0.65 ns rising, 0.50 ns falling, so linear ramps of 0.81 and 0.63 ns)
+.param trr = 0.81n
+.param trf = 0.63n
 .param gap = 1.5n
 .param t1 = 2n
-.param pw = {per/2 - gap - tr}
-vp1 p1s 0 pulse(0 {vdd} {t1 - tr/2} {tr} {tr} {pw} {per})
-vp2 p2s 0 pulse(0 {vdd} {t1 + per/2 - tr/2} {tr} {tr} {pw} {per})
+.param pw = {per/2 - gap - (trr + trf)/2}
+vp1 p1s 0 pulse(0 {vdd} {t1 - trr/2} {trr} {trf} {pw} {per})
+vp2 p2s 0 pulse(0 {vdd} {t1 + per/2 - trr/2} {trr} {trf} {pw} {per})
 rp1 p1s p1 50
 rp2 p2s p2 50
 * comparator data: D = 1 in cycles 0 and 1, DB = 1 in cycles 2 and 3; changes 2 ns after P1 rises
@@ -136,10 +144,11 @@ meas dc ron_input_max_ohm max r_in from=0.4 to=1.4
 meas dc ron_int2_sample_max_ohm max r_s2 from=0.45 to=1.35
 meas dc ron_top_plate_ohm find r_tp at=0.45
 let r_48 = 1m/abs(i(vt48))
-let r_rf = 1m/abs(i(vtr))
+let r_rfp = 1m/abs(i(vrfp))
+let r_rfn = 1m/abs(i(vrfn))
 meas dc ron_tgate_4_8_max_ohm max r_48 from=0.4 to=1.4
-meas dc ron_ref_at_0v4_ohm find r_rf at=0.4
-meas dc ron_ref_at_1v4_ohm find r_rf at=1.4
+meas dc ron_ref_n_at_0v4_ohm find r_rfn at=0.4
+meas dc ron_ref_p_at_1v4_ohm find r_rfp at=1.4
 let i_off = abs(i(vlk))/1n
 meas dc ioff_ref_na find i_off at=1.4
 meas dc ron_chop_ch1_max max r_c1 from=0.45 to=1.35

@@ -7,14 +7,14 @@
 #   nMOS mirror row a: M3 diode, M5, M9 interdigitated in two-finger units, M9S halves at both ends
 #   nMOS mirror row b: M4, M6, M10 in the same pattern, M10S halves at both ends
 #   nMOS cascodes:     M12 | M11
-#   input pair:        M1, M2 common-centroid (ABBA BAAB), own n-well on 'tail'
+#   input pair:        M1, M2 common-centroid (ABBA BAAB), own n-well tied to VDD (bulk on VDD)
 #   pMOS cascodes:     M16 | M15
 #   pMOS mirrors:      M7 with M14 (gate pa) | MT tail | M8 with M13 (gate pb), interdigitated
 # Inside a row, each net of a device runs on one horizontal metal2 track across the fingers, with a
 # via1 on each finger contact of that net; gates are taken up from the generator's gate contacts to
 # a metal2 track above (and for INN below) the fingers. Each net that joins rows has one vertical
 # metal3 trunk at its own x, with a via2 wherever it crosses a metal2 track of its own net.
-# Substrate taps are VSS only; the n-wells are tied to VDD, the input pair's to 'tail'.
+# Substrate taps are VSS only; every n-well is tied to VDD, the input pair's too.
 # Coordinates are in um; Magic works in its internal grid of 5 nm.
 
 drc off
@@ -199,8 +199,8 @@ foreach u {A B B A B A A B} {
 mos inpair sky130_fd_pr__pfet_01v8_lvt $pW 0.35 18 0 $icy \
     [unit_stripes tail $drains] [unit_gates =tail $gt] [unit_gates - $gb] \
     {tail 1.8 da 0.6 db -0.6}
-tap n tail -6.2 6.2 12.6
-tap n tail -6.2 6.2 19.4
+tap n VDD -6.2 6.2 12.6
+tap n VDD -6.2 6.2 19.4
 rect nwell -6.6 12.2 6.6 19.8
 
 # pMOS cascodes (gate VBPC), 26 fingers each, 2 um apart; the tail trunk passes between them

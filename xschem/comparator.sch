@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: StrongARM latch (strobe at CLK rise, reset while CLK low), NOR SR latch, buffers} -300 -620 0 0 0.4 0.4 {}
+T {comparator: StrongARM latch (strobe at CLK rise, reset while CLK low) with input isolation switches, NOR SR latch, buffers} -300 -620 0 0 0.4 0.4 {}
 T {D = 1 when INP > INN at the strobe; DB = not D; DOUT = separate copy of D} -300 -580 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -350 0 0 {name=p2 lab=VSS}
@@ -88,7 +88,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l13 lab=ON}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l14 lab=OP}
-C {devices/lab_pin.sym} 420 -70 0 1 {name=l15 lab=XP}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=l15 lab=YP}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l16 lab=VSS}
 T {W 2u L 0.5u: latch nMOS, 1 um2 for offset} 250 -50 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M4
@@ -107,7 +107,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l17 lab=OP}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l18 lab=ON}
-C {devices/lab_pin.sym} 720 -70 0 1 {name=l19 lab=XN}
+C {devices/lab_pin.sym} 720 -70 0 1 {name=l19 lab=YN}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l20 lab=VSS}
 T {= M3} 700 -50 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M5
@@ -569,3 +569,80 @@ C {devices/lab_pin.sym} 3080 -100 0 0 {name=l114 lab=QB}
 C {devices/lab_pin.sym} 3120 -70 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 3120 -100 0 1 {name=l116 lab=VSS}
 T {W 0.5u: DOUT into 30 fF} 3100 -50 0 0 0.25 0.25 {}
+T {Input isolation: MI1, MI2 part the input pair's drains XP, XN from the latch sources YP, YN while CLK is low, so the two sides reset apart} -300 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MI1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 70 0 1 {name=l117 lab=YP}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l118 lab=CLK}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l119 lab=XP}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l120 lab=VSS}
+T {W 1u L 0.15u: Ron under M3's, decision 0.1 ns slower; a 0.42/0.5 um switch kicks less but adds offset} -100 160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MI2
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 70 0 1 {name=l121 lab=YN}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l122 lab=CLK}
+C {devices/lab_pin.sym} 1020 130 0 1 {name=l123 lab=XN}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l124 lab=VSS}
+T {= MI1} 1000 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 250 0 0 {name=M29
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 220 0 1 {name=l125 lab=VDD}
+C {devices/lab_pin.sym} 80 250 0 0 {name=l126 lab=CLK}
+C {devices/lab_pin.sym} 120 280 0 1 {name=l127 lab=YP}
+C {devices/lab_pin.sym} 120 250 0 1 {name=l128 lab=VDD}
+T {W 0.5u: as M9; with YP reset only through M3, two bench decisions failed at tt} -100 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 250 0 0 {name=M30
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 220 0 1 {name=l129 lab=VDD}
+C {devices/lab_pin.sym} 980 250 0 0 {name=l130 lab=CLK}
+C {devices/lab_pin.sym} 1020 280 0 1 {name=l131 lab=YN}
+C {devices/lab_pin.sym} 1020 250 0 1 {name=l132 lab=VDD}
+T {= M29} 1000 300 0 0 0.25 0.25 {}

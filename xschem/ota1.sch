@@ -28,16 +28,16 @@ T {tail 100 uA (200 uA fast): 10 fingers of the bias diode} 260 -570 0 0 0.2 0.2
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=M1 L=0.35 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l6 lab=INP}
-C {devices/lab_pin.sym} 120 -400 0 1 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 120 -400 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l8 lab=da}
-T {low Vt: Vsg 0.8 V at ss_cold with VCMI 0.45 V; gm 0.5 mS per side} -140 -460 0 0 0.2 0.2 {}
+T {low Vt, bulk on VDD: the body effect raises |Vth| so the pair keeps its Vsd where the low Vt is lowest (ff, 85 C); tail 0.65 V under VDD at ss_cold} -140 -460 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -400 0 0 {name=M2 L=0.35 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 360 -430 0 1 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 320 -400 0 0 {name=l10 lab=INN}
-C {devices/lab_pin.sym} 360 -400 0 1 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 360 -400 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 360 -370 0 1 {name=l12 lab=db}
-T {as M1; bulk on source} 400 -410 0 0 0.2 0.2 {}
+T {as M1; bulk on VDD} 400 -410 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=M3 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -230 0 1 {name=l13 lab=da}
