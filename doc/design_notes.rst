@@ -56,6 +56,16 @@ Input pair out of saturation at the fast, hot, low-supply crossing
    the VBCM replica in ``bias``; the pair keeps 0.2 V there, and OTA1 alone gains 59.7 dB there and
    61.5 to 68 dB at the four corners of the specification (schematic).
 
+OTA crossings low when hot at the fast corner
+   Symptom: with the low-Vt mirror loads, ``int1_settling`` was still 0.16 % at the ff, 1.71 V, 85 C
+   crossing, with OTA1's integration crossing at 33 MHz against 55 MHz at tt (extracted). Cause: the
+   input pair (low Vt, bulk on its source) had gm 0.61 mS and gds 0.29 mS per side there: its |Vth| is
+   so low that VCMI + Vsg - Vgs of the load left it near triode. Fix: the pair's bulk is on VDD, and the
+   body effect raises |Vth| by some 0.15 V; the tail still has 0.65 V under VDD at ss_cold. The loop
+   crossing there rose to 60 MHz on the schematic and ``int1_settling`` to 0.0137 % (extracted, make
+   crossings). At ff_cold the sampling crossing is now 149 MHz, over the plan's 130 MHz budget, with
+   73 degrees of phase margin.
+
 Switches
 --------
 
@@ -157,8 +167,33 @@ MIM plates too close to the trunks
    Symptom: capm.2b_a and capm.11 errors along the array's left edge. Cause: the metal3 trunks ran
    1.1 um from the dummy units' bottom plates. Fix: the trunks moved 1 um further out.
 
+Comparator
+----------
+
+Isolation that starved the input pair
+   Symptom: with the isolation switches on CLK and the reset moved to the latch side, the kick fell
+   17-fold at tt (25.2 to 1.46 mV differential at full scale) but the offset sigma was 26.5 mV on 4
+   samples. Cause: in reset the pair's drains and tail sat at 0 V; at the strobe the latch sides shared
+   their charge into the pair's heavy drains and fell to 0.13 V within 0.2 ns, leaving the pair about
+   10 mV to work with, so the latch's own mismatch decided. Fix: the pair's drains keep their reset to
+   VDD; the kick then falls by about 10 % only.
+
+Latch sides reset only through the latch
+   Symptom: two wrong decisions and a 267 ns decision at tt. Cause: the new latch-side nodes YP and
+   YN were reset only through the latch's pMOS. Fix: each has its own reset pMOS (W 0.5 L 0.15).
+
+Weak isolation switches slow the decision
+   Symptom: W 0.42 L 0.5 switches cut the kick to 0.71 mV but gave 6.2 mV offset sigma on 4 quick
+   samples and 2.9 ns decisions at ss_hot. Fix: W 1 L 0.15.
+
 Tools and benches
 -----------------
+
+Kick read against the source's own response
+   Symptom: the kick measured as the difference between the comparator input and the source picked
+   up the source network's RC response to the input step. Fix: an unloaded copy of the source
+   network is the reference, and the input steps come 5 ns after the clock falls.
+
 
 Loop servo settling on a second operating point
    Symptom: ``ota1_dc_gain`` stopped with its output at -1.67 V differential when asked for +-0.4 V.

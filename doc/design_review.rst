@@ -95,8 +95,18 @@ handled, and its state. Figures name the run that made them in the README's resu
        (A High-Performance, Low-Power Sigma-Delta Modulator for Digital Audio Applications, section on
        the comparator) puts two switch transistors between the input pair and the latch against kickback.
      - serious
-     - R3-1-FIX
-     - R3-1-STATE
+     - Two nMOS switches (W 1 L 0.15, gate CLK) between the input pair's drains and the latch's
+       sources, each latch side with its own reset pMOS; the pair's drains keep their reset to VDD.
+       ``comparator`` drives the inputs through 2.2 kohm and 1.4 pF (OTA2's output in P1, measured
+       with the clocks held) and prints the kick against an unloaded copy of that source. The switches
+       cut the differential kick at +-1 mV by about 10 % only (1.15 to 1.02 mV at tt, schematic); the
+       full-scale and common-mode kicks are unchanged, because most of the kick is the input pair's own
+       channel charge as its tail falls at the strobe. A variant that cut the kick 17-fold left the
+       pair without drive at the strobe and had 26 mV of offset sigma on 4 samples, so it was dropped.
+     - ``comparator``: ``kickback_mv``, ``kickback_fs_mv``, ``kick_single_mv``,
+       ``kick_end_p1_uv``; ``comparator_decision``, ``comparator_wrong_decisions`` and the offset
+       sigma still met. Isolation built; a larger cut of the kick (a preamplifier or neutralisation)
+       is not built.
    * - R3-2
      - The integration kick: the largest step first kicks y1 against the step and drives the summing
        nodes to -0.15 V and +0.96 V; the bench took the step only from y1 near 0 V, not from -0.5 V,
@@ -116,11 +126,12 @@ handled, and its state. Figures name the run that made them in the README's resu
      - serious
      - ``ota1_loop`` prints ``inband_noise_pv2_estimate`` (an estimate from .noise: the output noise
        referred to the input by the closed-loop gain at 1 kHz, summed at the odd multiples of fs/2 over
-       2 fB) at every corner in both modes. Sizes chosen with it in view: mirrors long enough to move
-       their flicker below fs/2 put their poles under the crossings (the plan's own finding); the excess
-       over 260 pV^2 is under 60 pV^2 against a total budget of 875 pV^2, about 0.3 dB of SNDR. The
-       model takes the measured figure.
-     - ``ota1_loop``: ``inband_noise_pv2_estimate``. Accepted with its cost; the model carries it.
+       2 fB) at every corner in both modes. It was 282 and 314 pV^2 at tt (slow, fast). Sizes chosen
+       with it in view: mirrors long enough to move their flicker below fs/2 would put their poles under
+       the crossings (the plan's own finding), so the mirrors stay; the input pair's bulk went to VDD
+       and the mirror loads to low Vt (both for the corner crossings), which raised the pair's gm, and
+       the estimate fell under the plan's 260 pV^2 (the README gives it at every corner).
+     - ``ota1_loop``: ``inband_noise_pv2_estimate``. Fixed; the model takes the measured figure.
    * - R3-4
      - The settling bench's warm-up did not do what its comment said: y1 started the step near 0 V,
        not low.
@@ -138,5 +149,8 @@ handled, and its state. Figures name the run that made them in the README's resu
    * - R3-6
      - The block benches drove the phases with 1 ns edges; the real phases have about 0.3 ns.
      - minor
-     - R3-6-FIX
-     - R3-6-STATE
+     - ``clock_gen`` prints the 10-90 % edges of its loaded outputs: 0.50 to 0.66 ns at tt, 0.96 ns at
+       most at ss_cold, and 1.02 ns for CH at tt, slower than the 0.3 ns the review assumed. The
+       comparator, offset and switch benches use the tt edges as linear ramps (0.81 ns rising,
+       0.63 ns falling, 1.27 ns for CH); clock_gen's own CLK keeps an external 1 ns edge.
+     - ``clock_gen``: ``edge_p_max_ns``, ``edge_ch_max_ns``; the block rows still met. Fixed.

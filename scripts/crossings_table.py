@@ -42,7 +42,11 @@ def main(folders):
            "- ff_lovdd_hot_highrc: ff transistors at 1.71 V and 85 C, high resistors and capacitors.", "",
            f"Run: ``make crossings`` (``signoff sim benches/crossings.toml ...``, the first integrator extracted) on commit {commit}"
            + (" with uncommitted changes" if dirty else "") + ".",
-           "Each line is signoff's own verdict on a row; a row that gave no value is listed as such.", ""]
+           "Each line is signoff's own verdict on a row; a row that gave no value is listed as such.",
+           "`signoff sim` words each verdict 'on the schematic', but ota1 and int1_network ran as the C-only",
+           "extractions of their layouts, which each run folder keeps under cells/; every other block is its",
+           "schematic. settling_leak runs a copy of int1_network's schematic with a 0 V source in series with",
+           "each reset switch.", ""]
     for folder in map(Path, folders):
         corner = folder.name
         logs = sorted(folder.glob("*.log"))
