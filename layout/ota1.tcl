@@ -175,17 +175,23 @@ tap p VSS -15.5 15.5 11.7
 # the slices' gates at both ends of both rows meet on a bus under the rows
 track VCMC -13.73 0.0 13.73
 
-# nMOS cascodes, gate VBNC, 2 um apart; OUTN left (M12), OUTP right (M11)
-set ncy 9.85
-set ncx [expr {1.0 + (16 * 0.79 + 0.29) / 2}]
-set s12 {}; set s11 {}
-for {set k 0} {$k <= 16} {incr k} {
-    lappend s12 [expr {$k % 2 ? "OUTN" : "ncn"}]
-    lappend s11 [expr {$k % 2 ? "OUTP" : "ncp"}]
+# a cascode pair: OUTN's device left, OUTP's right, 2 um apart, fingers alternating between the
+# mirror node and the output, one gate track joining the two; toff places the drain tracks
+proc cascode_pair {type W L nf cy gate lname lmid rname rmid toff} {
+    global gatey
+    set cx [expr {1.0 + ($nf * 0.79 + 0.29) / 2}]
+    set sl {}; set sr {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend sl [expr {$k % 2 ? "OUTN" : $lmid}]
+        lappend sr [expr {$k % 2 ? "OUTP" : $rmid}]
+    }
+    mos $lname $type $W $L $nf -$cx $cy $sl [rep $nf $gate] {} [list $lmid $toff OUTN -$toff]
+    mos $rname $type $W $L $nf $cx $cy $sr [rep $nf $gate] {} [list $rmid $toff OUTP -$toff]
+    track $gate [gx $lname [expr {$nf - 1}]] $gatey($lname,1) [gx $rname 0]
 }
-mos M12 sky130_fd_pr__nfet_01v8 $nW 0.5 16 -$ncx $ncy $s12 [rep 16 VBNC] {} {ncn 0.4 OUTN -0.4}
-mos M11 sky130_fd_pr__nfet_01v8 $nW 0.5 16 $ncx $ncy $s11 [rep 16 VBNC] {} {ncp 0.4 OUTP -0.4}
-track VBNC [gx M12 15] $gatey(M12,1) [gx M11 0]
+
+# nMOS cascodes, gate VBNC: M12 (OUTN) left, M11 (OUTP) right
+cascode_pair sky130_fd_pr__nfet_01v8 $nW 0.5 16 9.85 VBNC M12 ncn M11 ncp 0.4
 
 # input pair, common centroid: units A (M1, INP, da) and B (M2, INN, db) as A B B A B A A B,
 # INP taken from the top gate contacts and INN from the bottom ones; dummies on 'tail'
@@ -203,17 +209,9 @@ tap n VDD -6.2 6.2 12.6
 tap n VDD -6.2 6.2 19.4
 rect nwell -6.6 12.2 6.6 19.8
 
-# pMOS cascodes (gate VBPC), 26 fingers each, 2 um apart; the tail trunk passes between them
-set pcy 25.1
-set pcx [expr {1.0 + (26 * 0.79 + 0.29) / 2}]
-set s16 {}; set s15 {}
-for {set k 0} {$k <= 26} {incr k} {
-    lappend s16 [expr {$k % 2 ? "OUTN" : "pcn"}]
-    lappend s15 [expr {$k % 2 ? "OUTP" : "pcp"}]
-}
-mos M16 sky130_fd_pr__pfet_01v8 $pW 0.5 26 -$pcx $pcy $s16 [rep 26 VBPC] {} {pcn 1.0 OUTN -1.0}
-mos M15 sky130_fd_pr__pfet_01v8 $pW 0.5 26 $pcx $pcy $s15 [rep 26 VBPC] {} {pcp 1.0 OUTP -1.0}
-track VBPC [gx M16 25] $gatey(M16,1) [gx M15 0]
+# pMOS cascodes, gate VBPC, 26 fingers each: M16 (OUTN) left, M15 (OUTP) right; the tail trunk
+# passes between them
+cascode_pair sky130_fd_pr__pfet_01v8 $pW 0.5 26 25.1 VBPC M16 pcn M15 pcp 1.0
 
 # pMOS mirrors: 13 two-finger units, diode d (5) and mirror m (8) symmetric about the centre:
 # m d m m d m d m d m m d m; dummies at the ends on VDD. The tail source MT (gate VBP) sits
