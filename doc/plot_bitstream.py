@@ -40,7 +40,7 @@ def main():
     axes[2].set_xlabel("clock cycle")
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle("Schematic, tt, fast mode, +0.3 FS DC: differential integrator outputs and the bitstream",
+    figure.suptitle("First integrator extracted, tt, fast mode, +0.3 FS DC: integrator outputs and the bitstream",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
