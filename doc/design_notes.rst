@@ -189,6 +189,13 @@ Weak isolation switches slow the decision
 Tools and benches
 -----------------
 
+Whole-modulator runs longer with the integrator extracted
+   Symptom: in the clean-clone CI run the slow-mode bitstream run at ff_cold took 1040 s, over the
+   plan's 10 minutes a run (DR-8); the first circuit's longest was 584 s. Cause: the extracted first
+   integrator adds some 490 wiring capacitors to the matrix, and all 8 cores were busy, so each run
+   also shared memory bandwidth. Not mended: the whole of CI stays at 30 minutes; the row stands in
+   ``signoff/pending``.
+
 Kick read against the source's own response
    Symptom: the kick measured as the difference between the comparator input and the source picked
    up the source network's RC response to the input step. Fix: an unloaded copy of the source

@@ -69,7 +69,9 @@ handled, and its state. Figures name the run that made them in the README's resu
      - The whole-modulator runs could take CI past 30 minutes.
      - minor
      - Each run saves only the nodes it measures; the bench times are recorded in the README.
-     - CI log. Handled, times in the README.
+     - CI log. With the first integrator extracted, the whole of CI took 30 minutes on 8 cores, but
+       the slow-mode bitstream run at ff_cold took 1040 s with every core busy, over the plan's 10
+       minutes a run. Open, listed in ``signoff/pending``.
    * - R2-1
      - The CMFB on the diode loads cannot move the output common mode (as DR-1).
      - serious

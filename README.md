@@ -158,7 +158,7 @@ every core busy for most of it. Times a run, on one core each:
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| bitstream | 8 | 450 to 1040 s; ff_cold in the slow mode is the longest, over DR-8's 10 minutes under this load |
+| bitstream | 8 | 450 to 1040 s; ff_cold in the slow mode is the longest, over DR-8's 10 minutes under this load (listed in `signoff/pending`) |
 | settling | 4 (two transients each) | 443 to 462 s |
 | power | 1 | 202 s |
 | comparator_offset | 30 mismatch samples | 172 to 203 s |
