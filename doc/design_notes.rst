@@ -63,8 +63,8 @@ OTA crossings low when hot at the fast corner
    so low that VCMI + Vsg - Vgs of the load left it near triode. Fix: the pair's bulk is on VDD, and the
    body effect raises |Vth| by some 0.15 V; the tail still has 0.65 V under VDD at ss_cold. The loop
    crossing there rose to 60 MHz on the schematic and ``int1_settling`` to 0.0137 % (extracted, make
-   crossings). At ff_cold the sampling crossing is now 149 MHz, over the plan's 130 MHz budget, with
-   73 degrees of phase margin.
+   crossings). At ff_cold the sampling crossing is now 149 MHz on the schematic, over the plan's
+   130 MHz budget, with 73 degrees of phase margin; extracted it is 111 MHz (CI run of 3d6fdf5).
 
 Switches
 --------
