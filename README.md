@@ -22,8 +22,8 @@ VREF = VREFP - VREFN = 1 V; full scale is 2 V peak-to-peak differential.
 
 All figures below come from one run: `signoff run` on `signoff/integrator1.toml` and
 `signoff/modulator.toml` in the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit
-3d6fdf5 on 2026-12-22. Since then only the README, the bitstream plot's title and a refactor of one
-layout script have changed (the refactor leaves the drawn geometry identical, checked by an XOR of the
+3d6fdf5 on 2026-12-22. Since then only documents, one open item in `signoff/pending`, the bitstream
+plot's title and a refactor of one layout script have changed (the refactor leaves the drawn geometry identical, checked by an XOR of the
 two GDS files on every layer). A second clean-clone CI run, of commit 4878f85, gave the same figures
 in every row and took 31 minutes.
 Corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
