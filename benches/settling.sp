@@ -16,95 +16,73 @@ xint1 vdd 0 vinp vinn vrefp vrefn vcmi vcm vbcm vbp vbpc vbnc
 .control
 set num_threads=1
 
-* the worst start first: y1 near -0.5 V
-alterparam d22 = 1
-reset
-tran 0.05n $&tstop uic
-let half = vsupply / 2
-let y1 = v(y1p) - v(y1n)
-let tfrom = tm + tclk / 4
-meas tran tbegin when v(p2a) = half rise = 1 td = $&tfrom
-let t38 = tbegin + 38n
-let tfinal = tbegin + 290n
-let tdrift = tbegin + 250n
-meas tran yinit find y1 at = $&tbegin
-meas tran y38 find y1 at = $&t38
-meas tran yfinal find y1 at = $&tfinal
-meas tran ydrift find y1 at = $&tdrift
-meas tran spmin min v(xint1.xnet.sp) from = $&tbegin to = $&t38
-meas tran spmax max v(xint1.xnet.sp) from = $&tbegin to = $&t38
-meas tran snmin min v(xint1.xnet.sn) from = $&tbegin to = $&t38
-meas tran snmax max v(xint1.xnet.sn) from = $&tbegin to = $&t38
-if abs(yinit + 0.5) > 0.1
-  echo "settling bench: y1 started at $&yinit V, not near -0.5 V: no figures"
-  quit 1
+* one transient from each start, the worst (y1 near -0.5 V, d22 = 1) first; the one near 0 V runs last,
+* and every figure after the loop comes from it
+foreach start 1 0
+  alterparam d22 = $start
+  reset
+  tran 0.05n $&tstop uic
+  let half = vsupply / 2
+  let y1 = v(y1p) - v(y1n)
+  let tfrom = tm + tclk / 4
+  meas tran tbegin when v(p2a) = half rise = 1 td = $&tfrom
+  let t38 = tbegin + 38n
+  let tfinal = tbegin + 290n
+  let tdrift = tbegin + 250n
+  meas tran yinit find y1 at = $&tbegin
+  meas tran y38 find y1 at = $&t38
+  meas tran yfinal find y1 at = $&tfinal
+  meas tran ydrift find y1 at = $&tdrift
+  meas tran spmin min v(xint1.xnet.sp) from = $&tbegin to = $&t38
+  meas tran spmax max v(xint1.xnet.sp) from = $&tbegin to = $&t38
+  meas tran snmin min v(xint1.xnet.sn) from = $&tbegin to = $&t38
+  meas tran snmax max v(xint1.xnet.sn) from = $&tbegin to = $&t38
+  let target = -0.5 * $start
+  if abs(yinit - target) > 0.1
+    echo "settling bench: y1 started at $&yinit V, not near $&target V: no figures"
+    quit 1
+  end
+  let step = yfinal - yinit
+  let err = 100 * abs(y38 - yfinal) / abs(step)
+  let drift = 100 * abs(ydrift - yfinal) / abs(step)
+  echo "summing nodes, start d22 = $start, first 38 ns: sp $&spmin to $&spmax V, sn $&snmin to $&snmax V"
+  set yinit_$start = "$&yinit"
+  set step_$start = "$&step"
+  set err_$start = "$&err"
+  set drift_$start = "$&drift"
+  set spmin_$start = "$&spmin"
+  set snmin_$start = "$&snmin"
+  set spmax_$start = "$&spmax"
+  set snmax_$start = "$&snmax"
 end
-let step = yfinal - yinit
-let error_m05 = 100 * abs(y38 - yfinal) / abs(step)
-let drift_m05 = 100 * abs(ydrift - yfinal) / abs(step)
-set error_m05 = "$&error_m05"
-set drift_m05 = "$&drift_m05"
-set sum_lo_m05 = "$&spmin $&snmin"
-set sum_hi_m05 = "$&spmax $&snmax"
-echo "start_m05_v = $&yinit"
-echo "step_from_m05_v = $&step"
-echo "error_from_m05_pct = $&error_m05"
-echo "summing nodes from -0.5 V, first 38 ns: sp $&spmin to $&spmax V, sn $&snmin to $&snmax V"
-
-* the start near 0 V: every other figure comes from this run
-alterparam d22 = 0
-reset
-tran 0.05n $&tstop uic
-let half = vsupply / 2
-let y1 = v(y1p) - v(y1n)
 let vin = v(vinp) - v(vinn)
 let sampled = v(xint1.xnet.bp) - v(xint1.xnet.bn)
-
-* cycle 24: integration starts at the rise of P2A
-let tfrom = tm + tclk / 4
-meas tran tbegin when v(p2a) = half rise = 1 td = $&tfrom
-let t38 = tbegin + 38n
-let tfinal = tbegin + 290n
-let tdrift = tbegin + 250n
-meas tran yinit find y1 at = $&tbegin
-meas tran y38 find y1 at = $&t38
-meas tran yfinal find y1 at = $&tfinal
-meas tran ydrift find y1 at = $&tdrift
-meas tran spmin min v(xint1.xnet.sp) from = $&tbegin to = $&t38
-meas tran spmax max v(xint1.xnet.sp) from = $&tbegin to = $&t38
-meas tran snmin min v(xint1.xnet.sn) from = $&tbegin to = $&t38
-meas tran snmax max v(xint1.xnet.sn) from = $&tbegin to = $&t38
-if abs(yinit) > 0.1
-  echo "settling bench: y1 started at $&yinit V, not near 0 V: no figures"
-  quit 1
-end
-let step = yfinal - yinit
-let error_0 = 100 * abs(y38 - yfinal) / abs(step)
-let drift_0 = 100 * abs(ydrift - yfinal) / abs(step)
-echo "start_0_v = $&yinit"
-echo "step_from_0_v = $&step"
-echo "error_from_0_pct = $&error_0"
-echo "summing nodes from 0 V, first 38 ns: sp $&spmin to $&spmax V, sn $&snmin to $&snmax V"
+echo "start_m05_v = $yinit_1"
+echo "step_from_m05_v = $step_1"
+echo "error_from_m05_pct = $err_1"
+echo "start_0_v = $yinit_0"
+echo "step_from_0_v = $step_0"
+echo "error_from_0_pct = $err_0"
 
 * the worse of the two starts
 let errs = vector(2)
-let errs[0] = error_0
-let errs[1] = $error_m05
+let errs[0] = $err_0
+let errs[1] = $err_1
 let error_pct = vecmax(errs)
 let drifts = vector(2)
-let drifts[0] = drift_0
-let drifts[1] = $drift_m05
+let drifts[0] = $drift_0
+let drifts[1] = $drift_1
 let drift_pct = vecmax(drifts)
 let lows = vector(4)
-let lows[0] = spmin
-let lows[1] = snmin
-let lows[2] = $sum_lo_m05[0]
-let lows[3] = $sum_lo_m05[1]
+let lows[0] = $spmin_0
+let lows[1] = $snmin_0
+let lows[2] = $spmin_1
+let lows[3] = $snmin_1
 let highs = vector(4)
-let highs[0] = spmax
-let highs[1] = snmax
-let highs[2] = $sum_hi_m05[0]
-let highs[3] = $sum_hi_m05[1]
+let highs[0] = $spmax_0
+let highs[1] = $snmax_0
+let highs[2] = $spmax_1
+let highs[3] = $snmax_1
 let sum_min = vecmin(lows)
 let sum_max = vecmax(highs)
 echo "error_pct = $&error_pct"

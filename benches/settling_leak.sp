@@ -4,8 +4,9 @@
 * first integrator whose two reset switches (P1A, top plate to VCMI) each have a 0 V source in series.
 * The copy is made by the Makefile from spice/int1_network.spice (build/crossings/int1_network_probe.spice).
 * While the top plates and summing nodes swing below ground in the first nanoseconds of the integration,
-* the open low-Vt nMOS of each reset switch conducts; its charge over the first 38 ns is given in ppm of
-* Cs1 x 1 V (2 pC), each side and their difference, which is what the differential output sees.
+* the open nMOS of each reset switch conducts (its gate at 0 V is above the lower terminal); its charge
+* over the first 38 ns is given in ppm of Cs1 x 1 V (2 pC), each side and their difference, which is
+* what the differential output sees.
 
 .include benches/settling.inc
 
@@ -23,9 +24,6 @@ xota VDD VSS gp gn op on vcmc VBP VBPC VBNC ota1
 
 .control
 set num_threads=1
-let sides = vector(4)
-let diffs = vector(2)
-let k = 0
 foreach start 1 0
   alterparam d22 = $start
   reset
@@ -44,6 +42,8 @@ foreach start 1 0
   set ln_$start = "$&ln"
   set ld_$start = "$&ld"
 end
+let sides = vector(4)
+let diffs = vector(2)
 let sides[0] = abs($lp_1)
 let sides[1] = abs($ln_1)
 let sides[2] = abs($lp_0)

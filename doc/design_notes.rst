@@ -196,6 +196,20 @@ Whole-modulator runs longer with the integrator extracted
    also shared memory bandwidth. Not mended: the whole of CI stays at 30 minutes; the row stands in
    ``signoff/pending``.
 
+Generator name without the kit prefix
+   Symptom: Magic stopped with "No import routine for sky130 library cell nfet_01v8_lvt". Cause: the
+   device generator takes the full kit name. Fix: ``sky130::sky130_fd_pr__nfet_01v8_lvt`` and alike.
+
+Indexing a one-point AC result
+   Symptom: ``int1_ratio`` stopped with "indexing a scalar". Cause: ``mag()`` of a one-point AC
+   vector is a scalar in ngspice. Fix: no index.
+
+Edge measures on an unsaved supply
+   Symptom: ``clock_gen``'s new edge measures failed with "no such variable", and one long ``let``
+   with nested ``max()`` with "RHS invalid". Cause: ``v(vdd)`` was not saved, and ngspice's parser
+   refused the nesting. Fix: the thresholds come from the bench's own level, and the edges are
+   gathered in a ``foreach`` loop.
+
 Kick read against the source's own response
    Symptom: the kick measured as the difference between the comparator input and the source picked
    up the source network's RC response to the input step. Fix: an unloaded copy of the source
