@@ -25,7 +25,9 @@ All figures below come from one run: `signoff run` on `signoff/integrator1.toml`
 3d6fdf5 on 2026-12-22. Since then only documents, one open item in `signoff/pending`, the bitstream
 plot's title and a refactor of one layout script have changed (the refactor leaves the drawn geometry identical, checked by an XOR of the
 two GDS files on every layer). A second clean-clone CI run, of commit 4878f85, gave the same figures
-in every row and took 31 minutes.
+in every row and took 31 minutes. After it, the settling bench's two transients became one loop and
+the leak bench's comment was corrected; `signoff sim` of the settling bench at tt gave the same
+figures as the CI run, and the leak bench at the fast, hot crossing the same as `make crossings`.
 Corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
 85 C) and ff_cold (1.89 V, -40 C). Where a row holds in both modes, a cell gives the slow mode
 (5.6448 MHz) then the fast mode (11.2896 MHz).
