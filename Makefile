@@ -11,7 +11,7 @@ CORNER ?= tt
 DRAWN := ota1 int1_network
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlists layout sim check test clean crossings
+.PHONY: netlists layout sim check test clean crossings spectrum
 
 netlists: $(NETLISTS) build/netlists/int1_network_lvs.spice
 
@@ -75,6 +75,15 @@ build/crossings/%.log: | netlists layout build/crossings/int1_network_probe.spic
 	@mkdir -p $(@D)
 	signoff sim benches/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
 	  --out build/crossings/$* > $@ 2>&1; echo "signoff sim exit status $$?" >> $@
+
+# transistor spectrum, outside CI (about three hours on one core): the whole modulator at tt in the fast mode,
+# the first integrator extracted, a -3 dBFS sine on bin 13 of 8192 cycles (benches/spectrum.sp); the
+# bitstream goes through the SNDR code (scripts/spectrum_report.py), results in build/spectrum/report.txt
+spectrum: netlists layout
+	@mkdir -p build/spectrum
+	signoff sim benches/spectrum.toml spectrum --corner tt --at speed=1 --out build/spectrum/run \
+	  > build/spectrum/sim.log 2>&1 || { tail -20 build/spectrum/sim.log; exit 1; }
+	python3 scripts/spectrum_report.py build/spectrum/run/spec/spectrum/tt_speed_1.0 | tee build/spectrum/report.txt
 
 clean:
 	rm -rf build

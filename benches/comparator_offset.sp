@@ -3,8 +3,8 @@ comparator_offset: input offset of one mismatch sample from an up and a down dif
 * (10-90 % 0.65 ns rising, 0.50 ns falling, so linear ramps of 0.81 and 0.63 ns); strobe at each rise.
 * Each input from a source through 2.2 kohm with a 1.4 pF MIM cap to ground, OTA2's output in P1 as in
 * the comparator bench.
-* The differential input holds -40 mV for two cycles, ramps to +40 mV over 320 cycles (0.25 mV a cycle),
-* and back to -40 mV over 320 cycles. The threshold of each ramp is the midpoint of the inputs at the
+* The differential input holds -20 mV for two cycles, ramps to +20 mV over 160 cycles (0.25 mV a cycle),
+* and back to -20 mV over 160 cycles: +-20 mV is over seven times the offset's sigma. The threshold of each ramp is the midpoint of the inputs at the
 * last strobe before D flips and at the strobe that flips it; the offset is the mean of the two,
 * which cancels hysteresis and the lag of the input RC. Without a flip on each ramp, or with D not low
 * at the start, high at the top and low at the end, the run prints no offset.
@@ -14,9 +14,9 @@ comparator_offset: input offset of one mismatch sample from an up and a down dif
 .param vcm = 0.9
 .param trr = 0.81n
 .param trf = 0.63n
-.param vlo = -40m
-.param vhi = 40m
-.param nramp = 320
+.param vlo = -20m
+.param vhi = 20m
+.param nramp = 160
 
 xdut vdd 0 clk inp inn d db dout comparator
 

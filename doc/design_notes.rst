@@ -254,3 +254,49 @@ A pending row with nothing failing under it
    Symptom: ``signoff run`` failed on the row for the stretch row ``dynamic_range_22k``. Cause: an
    unmeasured stretch row is only noted, so nothing fails under its row. Fix: the row is gone; the
    ``model`` row in ``signoff/pending`` names the stretch row as waiting for the model.
+
+Model
+-----
+
+The first integrator loses part of its state at each chopper swap
+   Symptom: the first transistor replay at tt disagreed with the model by 8.2 % of VREF rms, with a
+   slow drift of up to 146 mV. A fit of the transistor run's steps showed integration phases exactly
+   as the model has them (0.2499 x - 0.2500 v, and the finite-gain loss of 1.1e-4 y1), and the
+   whole error in the sampling phases: the charge state y1 - (sp - sn) lost 0.41 % of itself and
+   0.87 mV times the decision just integrated, with 0.06 mV of residue. Cause: CH toggles at the rise
+   of P1, so both choppers swap while the output chopper drags Y1P and Y1N across the OTA's swapped
+   outputs; the summing nodes move by up to 90 mV and some charge leaves them in that transient (its
+   path through the switches was not traced). Not
+   mended in the circuit: the loss acts as a leak of the first integrator (a gain of about 48 dB),
+   which is still over the OSR. The model carries it as its own equation, y1 <- (1 - lam) y1 - mu
+   v[n-1] + c in each sampling phase, measured by its chop_loss deck. A change of the chopper's clock
+   phase is the circuit's way out, and is not built.
+
+A sampling-phase loss measured with the bench's decision
+   Symptom: with lam and mu fitted from a deck whose decision came from the bench (through 1 kohm,
+   3 ns into P1, in a fixed pattern), the replay still disagreed by 3.0 %; that deck gave lam = 2.5e-3
+   against 4.1e-3 in the running loop, and its fit left 0.2 mV of residue. Cause: the loss also depends
+   on when and how D changes within P1, which the bench's source does not copy. Fix: the chop_loss
+   deck runs the whole modulator with its own input (-6 dBFS at fs/64) and the comparator's own
+   decisions; lam = 3.8e-3 and mu = 0.90 mV (tt, fast mode, 0.05 mV of residue), and the replay
+   agrees within 1.06 %.
+
+Replay missing its last cycle
+   Symptom: the model stopped with "P2A does not fall after cycle 297". Cause: P2A falls a few ns after
+   the clock edge that ends the cycle, and the run stopped on that edge. Fix: the run goes on 10 ns.
+
+Clip levels at the target
+   Symptom: the OTA deck's clip levels read exactly 1.599 V. Cause: the output reached the 1.6 V
+   differential that the servo asked for; the clamped input servo never overdrove the input. Fix: the
+   targets are +-3.4 V, beyond the rails, and the deck reads what the output reaches (about +-1.8 V
+   differential at tt).
+
+Dynamic range with its sign turned
+   Symptom: dr_22k_db read -91 dB. Cause: the level at which the SNDR line crosses 0 dB was printed, not
+   full scale less that level. Fix: the range is intercept / slope of the fitted line.
+
+Spectrum tone inside DC's lobe
+   Symptom: the SNDR code refused the first spectrum deck's tone on bin 7 of 8192. Cause: the tone and
+   DC each take their Kaiser main lobe, six bins either side, so a tone under bin 13 shares bins with
+   DC. Fix: the tone is on bin 13 (17.92 kHz in fast mode); its 3rd harmonic then lies beyond the band.
+

@@ -1,0 +1,34 @@
+* Whole modulator with a sine input, shared by the spectrum bench and the model's transistor replay. The
+* deck sets amp (peak, in units of full scale) and fsig; fclk, tclk and t0 come from here, and cycle 1
+* starts at t0, when the sine starts from zero.
+
+.param fclk = '5.6448e6 * (1 + speed)'
+.param tclk = '1 / fclk'
+.param t0 = 1u
+.param tramp = 0.5u
+
+* supply ramp, clock and references as in the bitstream bench
+vdd vdd 0 pwl(0 0 tramp {vdd})
+vss vss 0 0
+vspeed speed 0 pwl(0 0 tramp 'speed * vdd')
+vclk clks 0 pulse(0 {vdd} t0 1n 1n '0.5 * tclk - 1n' tclk)
+rclk clks clk 50
+
+* sine at 0.9 V common mode, 100 ohm a side; full scale is 1 V peak differential
+vinp vinps 0 sin(0.9 '0.5 * amp' fsig t0)
+vinn vinns 0 sin(0.9 '-0.5 * amp' fsig t0)
+rinp vinps vinp 100
+rinn vinns vinn 100
+
+.include benches/references.inc
+
+ibias ibias 0 10u
+
+xdut vdd vss clk speed vinp vinn vrefp vrefn vcm vcmi ibias dout modulator
+
+* DOUT load: kit flip-flop clocked by CLK
+xff clk dout vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
+
+.include spice/integrator1.spice
+.include spice/integrator2.spice
+.include spice/modulator.spice

@@ -1,0 +1,1 @@
+"""Python model of the modulator and its measurement code."""

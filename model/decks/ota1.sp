@@ -1,0 +1,7 @@
+* model: OTA1's parameters in its integrator with the clocks held, for the modulator's Python model
+
+.include benches/ota1_network.inc
+* a second OTA1 whose outputs sources hold at VCM: its transconductance and largest output current
+xotah vdd 0 hinp hinn hop hon hvcmc vbp vbpc vbnc ota1
+.include model/decks/ota_params.inc
+.end

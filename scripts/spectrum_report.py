@@ -1,0 +1,102 @@
+"""SNDR of the transistor spectrum run (make spectrum): its bitstream through the SNDR code.
+
+Reads the spectrum bench's run folder (run.log and spectrum.txt), samples the flip-flop output once a
+cycle as the bitstream bench does (three quarters into each cycle: the decision of the cycle before),
+writes the record in the bitstream file format (bitstream.txt beside the waveforms), and prints SNDR,
+the signal level, the largest harmonic in the band and the peaks of y1 and y2 over the record.
+
+With a second argument, the model_params.json of a `model` bench run in fast mode's corner, it also
+runs the model on the same stimulus (the same tone, bin, warm-up and record length) and prints its
+SNDR and largest harmonic beside the transistors'.
+"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import loop, sndr  # noqa: E402
+
+SAMPLE_PHASE = 0.75
+
+
+def value(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if not match:
+        raise sndr.SpectrumError(f"no '{name}' line in the run log")
+    return float(match.group(1))
+
+
+def model_same_stimulus(params_path, fs, nwarm, nfft, kbin, amp, seed=2000):
+    """The model at the same stimulus: amp sin(2 pi kbin k / nfft) from cycle 1, record after nwarm."""
+    import json
+    with open(params_path) as handle:
+        saved = json.load(handle)
+    p = saved["modes"]["1"]
+    k = np.arange(nwarm + nfft)
+    x = amp * np.sin(2 * np.pi * kbin * k / nfft)
+    v, _, _ = loop.simulate(x, fs, p, seed, saved["chopped"])
+    return sndr.analyse(v[nwarm:], fs, fs / 256), saved["corner"]
+
+
+def main(folder, params_path=None, vdd=1.8):
+    with open(os.path.join(folder, "run.log")) as handle:
+        log = handle.read()
+    t0, period = value(log, "t0_s"), value(log, "tclk_s")
+    nwarm, nfft, kbin = int(value(log, "nwarm")), int(value(log, "nfft")), int(value(log, "kbin"))
+    with open(os.path.join(folder, "spectrum.txt")) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise sndr.SpectrumError("spectrum.txt is garbled")
+    cols = {name: data[:, i] for i, name in enumerate(names)}
+    time = cols["time"]
+    # the decision of cycle k is on q through cycle k + 1
+    cycles = np.arange(nwarm + 1, nwarm + nfft + 1)
+    times = t0 + (cycles + SAMPLE_PHASE) * period
+    if times[-1] > time[-1]:
+        raise sndr.SpectrumError(f"the run ends at {time[-1]:.4g} s, before its last cycle is sampled")
+    q = np.interp(times, time, cols["v(q)"])
+    if np.any(np.abs(q - vdd / 2) < 0.1 * vdd):
+        raise sndr.SpectrumError("a sampled bit sits between 0 and 1")
+    bits = np.where(q > vdd / 2, 1, 0)
+    fs = 1 / period
+    sndr.write_bitstream(os.path.join(folder, "bitstream.txt"), bits, fs,
+                         comment=f"transistor spectrum run, cycles {nwarm + 1} to {nwarm + nfft}, written by "
+                                 "scripts/spectrum_report.py")
+    record, fs_read = sndr.read_bitstream(os.path.join(folder, "bitstream.txt"))
+    band = fs_read / 256
+    result = sndr.analyse(record, fs_read, band)
+    window = (time >= t0 + nwarm * period) & (time <= t0 + (nwarm + nfft) * period)
+    print(f"sndr_db = {result.sndr_db:.2f}")
+    print(f"signal_dbfs = {result.signal_dbfs:.2f}")
+    print(f"signal_bin = {result.signal_bin}")
+    print(f"expected_bin = {kbin}")
+    print(f"band_hz = {band:.1f}")
+    if result.largest_harmonic is None:
+        print("largest_harmonic: none of orders 2 to 9 lies in the band")
+    else:
+        h = result.largest_harmonic
+        print(f"largest_harmonic_order = {h.order}")
+        print(f"largest_harmonic_dbc = {h.level_dbc:.2f}")
+    print(f"y1_peak_v = {np.max(np.abs(cols['y1'][window])):.4f}")
+    print(f"y2_peak_v = {np.max(np.abs(cols['y2'][window])):.4f}")
+    if params_path:
+        amp = value(log, "amp_fs")
+        model, corner = model_same_stimulus(params_path, fs_read, nwarm, nfft, kbin, amp)
+        print(f"model_corner: {corner}")
+        print(f"model_sndr_db = {model.sndr_db:.2f}")
+        if model.largest_harmonic is not None:
+            print(f"model_largest_harmonic_order = {model.largest_harmonic.order}")
+            print(f"model_largest_harmonic_dbc = {model.largest_harmonic.level_dbc:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else None)
+    except (sndr.SpectrumError, OSError, KeyError, ValueError, IndexError) as error:
+        print(f"spectrum_report: {error}", file=sys.stderr)
+        sys.exit(1)

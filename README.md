@@ -182,7 +182,10 @@ make check        # netlists, layouts, own tests, signoff run on each configurat
 corner), through `signoff sim`, printing the bitstream mean. `make layout` runs the two Magic Tcl
 scripts in `layout/` and writes `build/layout/ota1.gds` and `build/layout/int1_network.gds`.
 `make -j4 crossings`, outside CI, runs each block's shortest bench and the bitstream bench at the two
-corner crossings of `benches/crossings.toml` and writes `doc/crossings.rst`.
+corner crossings of `benches/crossings.toml` and writes `doc/crossings.rst`. `make spectrum`, outside
+CI (about three hours on one core), runs the whole modulator on transistors for 8,256 cycles at tt in
+the fast mode with a -3 dBFS tone on an exact bin, and puts its bitstream through the SNDR code
+(`build/spectrum/report.txt`).
 
 The project needs these tools:
 
@@ -194,7 +197,7 @@ The project needs these tools:
 | Magic 8.3 | the layout scripts in `layout/`, with the kit's device generators |
 | SKY130A PDK in `PDK_ROOT` | device models, xschem symbols, the flip-flop that loads DOUT |
 | GNU make, gawk | the build |
-| Python 3 with numpy, scipy, numba, matplotlib, pytest | the bitstream measurement, its tests and the plot |
+| Python 3 with numpy, scipy, numba, matplotlib, pytest | the model and its SNDR code (`model/`), the bitstream measurement, their tests and the plots |
 | Python with the klayout module (`$PYTHON_EXE`) | the layout pictures (`doc/plot_layout.py`), not CI |
 
 The last line of `signoff run` is its verdict. Only a run whose last line is SIGNOFF PASS is signed
@@ -208,11 +211,12 @@ prints after the runs.
 | `xschem/` | leaf cells: `clock_gen`, `tgate`, `chopper`, `bias`, `ota1`, `ota2`, `cmfb`, `reference_switches`, `comparator` |
 | `spice/` | `int1_network` (the first integrator around OTA1, one drawn cell), and `integrator1`, `integrator2` and `modulator`: netlists of instances with estimated wire loads between cells |
 | `layout/` | Magic Tcl scripts that draw `ota1` and `int1_network` |
-| `benches/` | ngspice decks of the sign-off benches, the bitstream measurement, and the corner-crossing configuration |
+| `benches/` | ngspice decks of the sign-off benches, the bitstream measurement, the corner-crossing configuration and the transistor spectrum (`spectrum.sp`, `spectrum.toml`) |
+| `model/` | the Python model: the loop's equations (`loop.py`), parameter fits (`params.py`), its block decks (`decks/`, run by `blocks.py`), the `model` command bench (`bench.py`) and the SNDR code (`sndr.py`) |
 | `signoff/` | the locked limits, the modulator's configuration (kind models), the drawn cells' configuration `integrator1` (kind analog) and the list of open items |
 | `doc/` | design review table, design notes, corner crossings, plots and their scripts |
-| `scripts/` | the netlist wrapper and the crossings table writer |
-| `tests/` | tests of the project's own measurement code; `tests/faults/` holds the planted faults |
+| `scripts/` | the netlist wrapper, the crossings table writer, the transistor spectrum's report and the datasheet's tables |
+| `tests/` | tests of the model, the SNDR code and the bitstream measurement; `tests/cases/` holds the bitstream files that the SNDR tests read (with their generator); `tests/faults/` holds the planted faults |
 
 ## Ports of `modulator`
 
