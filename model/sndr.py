@@ -308,21 +308,28 @@ def main(argv=None):
     except SpectrumError as error:
         print(f"model.sndr: {args.file}: {error}", file=sys.stderr)
         return 1
-    print(f"samples = {result.n}")
-    print(f"fs_hz = {result.fs_hz:.10g}")
-    print(f"band_hz = {result.band_hz:.10g}")
-    print(f"k_edge = {result.k_edge}")
-    print(f"sndr_db = {result.sndr_db:.3f}")
-    print(f"signal_dbfs = {result.signal_dbfs:.3f}")
-    print(f"noise_dbfs = {result.noise_dbfs:.3f}")
-    print(f"signal_freq_hz = {result.signal_freq_hz:.3f}")
-    if result.largest_harmonic is None:
-        print("largest_harmonic: none of orders 2 to 9 lies in the band")
-    else:
-        print(f"largest_harmonic_order = {result.largest_harmonic.order}")
-        print(f"largest_harmonic_freq_hz = {result.largest_harmonic.frequency_hz:.3f}")
-        print(f"largest_harmonic_dbc = {result.largest_harmonic.level_dbc:.3f}")
+    print("\n".join(report(result)))
     return 0
+
+
+def report(result, prefix=""):
+    """The result as 'name = number' lines, each name after the prefix."""
+    lines = [f"{prefix}samples = {result.n}",
+             f"{prefix}fs_hz = {result.fs_hz:.10g}",
+             f"{prefix}band_hz = {result.band_hz:.10g}",
+             f"{prefix}k_edge = {result.k_edge}",
+             f"{prefix}sndr_db = {result.sndr_db:.3f}",
+             f"{prefix}signal_dbfs = {result.signal_dbfs:.3f}",
+             f"{prefix}noise_dbfs = {result.noise_dbfs:.3f}",
+             f"{prefix}signal_bin = {result.signal_bin}",
+             f"{prefix}signal_freq_hz = {result.signal_freq_hz:.3f}"]
+    if result.largest_harmonic is None:
+        lines.append(f"{prefix}largest_harmonic: none of orders 2 to 9 lies in the band")
+    else:
+        lines += [f"{prefix}largest_harmonic_order = {result.largest_harmonic.order}",
+                  f"{prefix}largest_harmonic_freq_hz = {result.largest_harmonic.frequency_hz:.3f}",
+                  f"{prefix}largest_harmonic_dbc = {result.largest_harmonic.level_dbc:.3f}"]
+    return lines
 
 
 if __name__ == "__main__":

@@ -71,27 +71,15 @@ def main(folder, params_path=None, vdd=1.8):
     band = fs_read / 256
     result = sndr.analyse(record, fs_read, band)
     window = (time >= t0 + nwarm * period) & (time <= t0 + (nwarm + nfft) * period)
-    print(f"sndr_db = {result.sndr_db:.2f}")
-    print(f"signal_dbfs = {result.signal_dbfs:.2f}")
-    print(f"signal_bin = {result.signal_bin}")
+    print("\n".join(sndr.report(result)))
     print(f"expected_bin = {kbin}")
-    print(f"band_hz = {band:.1f}")
-    if result.largest_harmonic is None:
-        print("largest_harmonic: none of orders 2 to 9 lies in the band")
-    else:
-        h = result.largest_harmonic
-        print(f"largest_harmonic_order = {h.order}")
-        print(f"largest_harmonic_dbc = {h.level_dbc:.2f}")
     print(f"y1_peak_v = {np.max(np.abs(cols['y1'][window])):.4f}")
     print(f"y2_peak_v = {np.max(np.abs(cols['y2'][window])):.4f}")
     if params_path:
         amp = value(log, "amp_fs")
         model, corner = model_same_stimulus(params_path, fs_read, nwarm, nfft, kbin, amp)
         print(f"model_corner: {corner}")
-        print(f"model_sndr_db = {model.sndr_db:.2f}")
-        if model.largest_harmonic is not None:
-            print(f"model_largest_harmonic_order = {model.largest_harmonic.order}")
-            print(f"model_largest_harmonic_dbc = {model.largest_harmonic.level_dbc:.2f}")
+        print("\n".join(sndr.report(model, prefix="model_")))
 
 
 if __name__ == "__main__":

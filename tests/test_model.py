@@ -89,20 +89,17 @@ def test_gain_fit_through_three_points():
     assert fit["g1"] == pytest.approx(10 ** (-2 / 20))
 
 
-def test_hold_loss_fit_recovers_a_known_loss():
-    # a made-up waveform: the state loses 0.4 % of itself and 0.9 mV times the last decision in each
-    # sampling phase; the fit must give both back
-    period, t0, vdd = 100e-9, 1e-6, 1.8
-    rng = np.random.default_rng(3)
+def hold_run(loss, seed, period=100e-9, t0=1e-6, vdd=1.8, cycles=60):
+    """A made-up chop_loss waveform: in each sampling phase the state s becomes loss(s, v_prev, rng),
+    then the integration phase adds 0.25 (0.3 - v) with a random decision v."""
+    rng = np.random.default_rng(seed)
     time, state, d, p2a = [], [], [], []
-    s, lam, mu = 0.0, 4e-3, 0.9e-3
-    v_prev = 1.0
-    for k in range(60):
+    s, v_prev = 0.0, 1.0
+    for k in range(cycles):
         start = t0 + k * period
         v = 1.0 if rng.random() < 0.5 else -1.0
-        s_p1 = (1 - lam) * s - mu * v_prev
+        s_p1 = loss(s, v_prev, rng)
         s_p2 = s_p1 + 0.25 * (0.3 - v)
-        # P1 in the first half (P2A low), P2 in the second (P2A high), states held flat in each
         # P2A's edges take 0.4 ns; the state moves only while P2A is high, as the charge state does
         for t, level, st, dv in ((start + 1e-9, 0.0, s_p1, v_prev), (start + 49.8e-9, 0.0, s_p1, v),
                                  (start + 50.2e-9, vdd, s_p1, v), (start + 60e-9, vdd, s_p2, v),
@@ -114,10 +111,26 @@ def test_hold_loss_fit_recovers_a_known_loss():
         s, v_prev = s_p2, v
     waves = {"time": np.array(time), "y1": np.array(state), "sd": np.zeros(len(time)), "d": np.array(d),
              "p2a": np.array(p2a)}
+    return {"t0_s": t0, "tclk_s": period}, waves, vdd
+
+
+def test_hold_loss_fit_recovers_a_known_loss():
+    # the state loses 0.4 % of itself and 0.9 mV times the last decision in each sampling phase
     from model import blocks
-    fit = params.hold_fit({"t0_s": t0, "tclk_s": period}, waves, vdd, blocks.crossings)
+    lam, mu = 4e-3, 0.9e-3
+    values, waves, vdd = hold_run(lambda s, v_prev, rng: (1 - lam) * s - mu * v_prev, 3)
+    fit = params.hold_fit(values, waves, vdd, blocks.crossings)
     assert fit["hold_leak"] == pytest.approx(lam, rel=1e-6)
     assert fit["hold_v"] == pytest.approx(mu, rel=1e-6)
+
+
+def test_hold_loss_that_the_equation_does_not_hold_is_refused():
+    # a sampling-phase loss with a random part of 2 mV rms is not -lam s - mu v_prev + c: the fit must
+    # refuse it rather than hand the model a loss that it cannot carry
+    from model import blocks
+    values, waves, vdd = hold_run(lambda s, v_prev, rng: s + 2e-3 * rng.standard_normal(), 5)
+    with pytest.raises(params.ParamError, match="not -lam"):
+        params.hold_fit(values, waves, vdd, blocks.crossings)
 
 
 def test_mim_lines_are_read_as_units():
@@ -164,29 +177,3 @@ def test_sndr_code_reads_the_model_bitstream():
     assert isinstance(result, sndr.SpectrumResult)
     assert result.signal_dbfs == pytest.approx(-3.0, abs=0.1)
 
-
-def test_hold_loss_that_the_equation_does_not_hold_is_refused():
-    # a sampling-phase loss with a random part of 2 mV rms is not -lam s - mu v_prev + c: the fit must
-    # refuse it rather than hand the model a loss that it cannot carry
-    from model import blocks
-    period, t0, vdd = 100e-9, 1e-6, 1.8
-    rng = np.random.default_rng(5)
-    time, state, d, p2a = [], [], [], []
-    s, v_prev = 0.0, 1.0
-    for k in range(60):
-        start = t0 + k * period
-        v = 1.0 if rng.random() < 0.5 else -1.0
-        s_p1 = s + 2e-3 * rng.standard_normal()
-        s_p2 = s_p1 + 0.25 * (0.3 - v)
-        for t, level, st, dv in ((start + 1e-9, 0.0, s_p1, v_prev), (start + 49.8e-9, 0.0, s_p1, v),
-                                 (start + 50.2e-9, vdd, s_p1, v), (start + 60e-9, vdd, s_p2, v),
-                                 (start + 98.8e-9, vdd, s_p2, v), (start + 99.2e-9, 0.0, s_p2, v)):
-            time.append(t)
-            p2a.append(level)
-            state.append(st)
-            d.append(vdd if dv > 0 else 0.0)
-        s, v_prev = s_p2, v
-    waves = {"time": np.array(time), "y1": np.array(state), "sd": np.zeros(len(time)), "d": np.array(d),
-             "p2a": np.array(p2a)}
-    with pytest.raises(params.ParamError, match="not -lam"):
-        params.hold_fit({"t0_s": t0, "tclk_s": period}, waves, vdd, blocks.crossings)
