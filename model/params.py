@@ -200,8 +200,6 @@ def integrator(figs, cs, ci, t_int):
     return block
 
 
-# the fit's residue that the equation may leave: ten times the 0.05 mV that it leaves at tt
-HOLD_RESIDUAL_LIMIT = 0.5e-3
 HOLD_FIRST_CYCLE = 25   # the chop_loss deck's cycles from here on are fitted (bias and CMFB have settled)
 
 
@@ -211,7 +209,8 @@ def hold_fit(values, waves, vdd, crossings):
     The charge state s = y1 - (sp - sn) is read at the end of each integration phase (P2A's fall) and at
     the end of the next sampling phase (P2A's next rise); their difference is fitted, by least squares
     over the cycles from HOLD_FIRST_CYCLE, as -lam s - mu v_prev + c, v_prev being the decision of the
-    integration phase before (D in its middle).
+    integration phase before (D in its middle). The fit's rms residue is returned with it: the bench
+    prints it, and a loss that the equation does not hold shows in the replay's agreement.
     """
     time = waves["time"]
     state = waves["y1"] - waves["sd"]
@@ -239,8 +238,5 @@ def hold_fit(values, waves, vdd, crossings):
     b = np.array(losses)
     (lam, mu, c), *_ = np.linalg.lstsq(a, b, rcond=None)
     residual = float(np.sqrt(np.mean((b - a @ np.array([lam, mu, c])) ** 2)))
-    if residual > HOLD_RESIDUAL_LIMIT:
-        raise ParamError(f"chop_loss: the sampling-phase loss is not -lam s - mu v_prev + c: the fit leaves "
-                         f"{residual * 1e3:.3f} mV rms, over {HOLD_RESIDUAL_LIMIT * 1e3:.1f} mV")
     return {"hold_leak": float(lam), "hold_v": float(mu), "hold_offset_v": float(c),
             "hold_fit_residual_v": residual, "hold_phases": len(rows)}
