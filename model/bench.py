@@ -174,42 +174,50 @@ def main():
         raise blocks.BlockError(f"replay: {len(diff)} compared cycles, not {REPLAY_CYCLES}")
     rms_pct = 100 * math.sqrt(float(np.mean(diff ** 2))) / params.VREF
 
-    # SNDR in each band at -3 dBFS, and the dynamic range in the 22.05 kHz band
-    slow, y1s, y2s = model_sndr(model[0], FS_SLOW, BAND_SLOW, LEVEL_DBFS, SEED_RUN, chopped)
-    fast, y1f, y2f = model_sndr(model[1], 2 * FS_SLOW, 2 * BAND_SLOW, LEVEL_DBFS, SEED_RUN + 1, chopped)
-    dr, dr_slope, _, _ = dynamic_range(model[0], FS_SLOW, BAND_SLOW, chopped)
-    no_chop, _, _ = model_sndr(model[0], FS_SLOW, BAND_SLOW, LEVEL_DBFS, SEED_RUN, chopped=False)
-    offset_10mv = dict(model[0], comparator={"offset_v": 10e-3})
-    at_10mv, _, _ = model_sndr(offset_10mv, FS_SLOW, BAND_SLOW, LEVEL_DBFS, SEED_RUN, chopped)
-
     # the fitted parameters, for the datasheet's plots (doc/plot_model.py)
     with open(os.path.join(folder, "model_params.json"), "w") as handle:
         json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "chopped": chopped, "modes": model}, handle,
                   indent=1)
 
-    say("sndr_22k_db", slow.sndr_db)
-    say("sndr_44k_db", fast.sndr_db)
-    say("dr_22k_db", dr)
+    # the replay's figures first: they stand whatever the SNDR code makes of the model's records
     say("int1_rms_pct", rms_pct)
-    # beside them: what the model saw and fitted
     say("int1_max_diff_mv", 1e3 * float(np.max(np.abs(diff))))
     say("int1_mean_diff_mv", 1e3 * float(np.mean(diff)))
     say("replay_wall_s", replay_seconds)
     say("replay_y1_rms_v", math.sqrt(float(np.mean(rec["y1"][first] ** 2))))
     say("replay_chop_toggles", toggles)
     say("model_chopped", 1 if chopped else 0)
-    say("dr_line_slope", dr_slope)
-    say("sndr_22k_unchopped_db", no_chop.sndr_db)
-    say("sndr_22k_comparator_10mv_db", at_10mv.sndr_db)
-    for name, result in (("22k", slow), ("44k", fast)):
-        say(f"signal_{name}_dbfs", result.signal_dbfs)
-        if result.largest_harmonic is not None:
-            say(f"largest_harmonic_{name}_dbc", result.largest_harmonic.level_dbc)
-            say(f"largest_harmonic_{name}_order", result.largest_harmonic.order)
-    say("y1_peak_22k_v", float(np.max(np.abs(y1s))))
-    say("y2_peak_22k_v", float(np.max(np.abs(y2s))))
-    say("y1_peak_44k_v", float(np.max(np.abs(y1f))))
-    say("y2_peak_44k_v", float(np.max(np.abs(y2f))))
+    sys.stdout.flush()
+
+    # SNDR in each band at -3 dBFS, and the dynamic range in the 22.05 kHz band. A record that the SNDR
+    # code refuses (no tone where the stimulus put it) leaves these figures out, and their rows fail
+    # as unmeasured.
+    try:
+        slow, y1s, y2s = model_sndr(model[0], FS_SLOW, BAND_SLOW, LEVEL_DBFS, SEED_RUN, chopped)
+        fast, y1f, y2f = model_sndr(model[1], 2 * FS_SLOW, 2 * BAND_SLOW, LEVEL_DBFS, SEED_RUN + 1, chopped)
+        dr, dr_slope, _, _ = dynamic_range(model[0], FS_SLOW, BAND_SLOW, chopped)
+        no_chop, _, _ = model_sndr(model[0], FS_SLOW, BAND_SLOW, LEVEL_DBFS, SEED_RUN, chopped=False)
+        offset_10mv = dict(model[0], comparator={"offset_v": 10e-3})
+        at_10mv, _, _ = model_sndr(offset_10mv, FS_SLOW, BAND_SLOW, LEVEL_DBFS, SEED_RUN, chopped)
+    except (sndr.SpectrumError, params.ParamError) as error:
+        print(f"model: no SNDR or dynamic range figure: {error}")
+        print(f"model: no SNDR or dynamic range figure: {error}", file=sys.stderr)
+    else:
+        say("sndr_22k_db", slow.sndr_db)
+        say("sndr_44k_db", fast.sndr_db)
+        say("dr_22k_db", dr)
+        say("dr_line_slope", dr_slope)
+        say("sndr_22k_unchopped_db", no_chop.sndr_db)
+        say("sndr_22k_comparator_10mv_db", at_10mv.sndr_db)
+        for name, result in (("22k", slow), ("44k", fast)):
+            say(f"signal_{name}_dbfs", result.signal_dbfs)
+            if result.largest_harmonic is not None:
+                say(f"largest_harmonic_{name}_dbc", result.largest_harmonic.level_dbc)
+                say(f"largest_harmonic_{name}_order", result.largest_harmonic.order)
+        say("y1_peak_22k_v", float(np.max(np.abs(y1s))))
+        say("y2_peak_22k_v", float(np.max(np.abs(y2s))))
+        say("y1_peak_44k_v", float(np.max(np.abs(y1f))))
+        say("y2_peak_44k_v", float(np.max(np.abs(y2f))))
     say("cs1_pf", cs1 * 1e12)
     say("ci1_pf", ci1 * 1e12)
     say("cs1_side_mismatch_pct", 100 * (c1["cs_p"] - c1["cs_n"]) / cs1)
