@@ -255,6 +255,19 @@ A pending row with nothing failing under it
    unmeasured stretch row is only noted, so nothing fails under its row. Fix: the row is gone; the
    ``model`` row in ``signoff/pending`` names the stretch row as waiting for the model.
 
+Bitstream run past its 20-minute time-out
+   Symptom: the CI run of 4725f78 stopped the slow-mode bitstream run at ff_cold after 20 minutes, with
+   no value.
+   Cause: two more ngspice runs shared the 8 cores with CI (a test of the KLU solver and the spectrum
+   run), and that run already took 1040 s with the cores busy. Fix: the bench may take 30 minutes
+   (``minutes = 30``); the run's time stays an open item (``signoff/pending``).
+
+The KLU solver, measured and not adopted
+   ngspice 45 here is built with KLU but uses Sparse 1.3 unless a deck says ``.options klu``. On 60
+   cycles of the model's replay at ff_cold, with the same load, KLU took 210 s against Sparse's 285 s.
+   Not adopted in this version: a new solver changes every whole-modulator trajectory (the loop is
+   chaotic, so the bitstream parts after some cycles) and every figure would need its run again.
+
 Model
 -----
 
@@ -299,4 +312,24 @@ Spectrum tone inside DC's lobe
    Symptom: the SNDR code refused the first spectrum deck's tone on bin 7 of 8192. Cause: the tone and
    DC each take their Kaiser main lobe, six bins either side, so a tone under bin 13 shares bins with
    DC. Fix: the tone is on bin 13 (17.92 kHz in fast mode); its 3rd harmonic then lies beyond the band.
+
+A planted fault that only stopped the model
+   Symptom: with the first integrator's D and DB swapped, signoff's faults check did not count the
+   fault as caught: the model bench stopped with an error (first at a check on the sampling-phase
+   loss's fit, then in the SNDR code, which found no tone in the model's record), so model_agreement
+   had no value rather than a failing one. Cause: signoff counts a fault only where a row goes from
+   pass to fail. Fix: the fit's residue is printed, not a stop, and the bench prints the replay's
+   figures before the SNDR runs; a record that the SNDR code refuses leaves only the SNDR and
+   dynamic range figures out. With the fault, int1_rms_pct reads 306 % at tt.
+
+Recorded bitstream with bits from the wrong clock edge
+   Symptom: ``make spectrum`` gave 37.6 dB SNDR on transistors against the model's 83.8 dB, with a flat
+   floor near -50 dBFS a bin. Cause, as far as found: the loop is sound (its decisions, read as the
+   sign of y2 at each strobe, give 84.3 dB), but the kit's flip-flop that takes DOUT changed state at
+   the falling edge of CLK 17 times in 8,192 cycles, so 20 recorded bits are not the loop's. A rerun of
+   the first 80 cycles (``signoff sim`` at tt of a copy of the spectrum deck that stops there and
+   saves CLK, DOUT and Q; the trajectory is the same) showed two of them (cycles 33 and 73): CLK fell
+   cleanly in about 1 ns, DOUT had held the new decision for 40 ns, and Q followed DOUT within 0.4 ns
+   of the fall. Why the kit's cell lets DOUT through on that edge is not found; the item stands in
+   ``signoff/pending``.
 

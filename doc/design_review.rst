@@ -38,8 +38,11 @@ handled, and its state. Figures name the run that made them in the README's resu
      - OTA1 is chopped at fs/2 with input and output choppers; CH, CHB come from a transistor
        divide-by-two in ``clock_gen`` that toggles at each rise of P1.
      - ``ota1_loop`` prints the unchopped input-referred noise density at 1 kHz and 1 MHz from .noise
-       (an estimate); the ``bitstream`` runs use the divider. The model that turns this into SNDR is
-       not built yet.
+       (an estimate); the ``bitstream`` runs use the divider. The model turns OTA1's white and
+       flicker noise (from its own .noise run, an estimate) into SNDR with the chopping sign, and
+       prints beside sndr_22k what it would be without chopping (``sndr_22k_unchopped_db``): at most
+       1.6 dB lower at any corner: the flicker noise of OTA1 as built (about 220 nV/rtHz at 1 kHz in
+       the slow mode at tt, an estimate) is far under the plan's 79 dB case. Handled.
    * - DR-4
      - Output swing was budgeted at ss_cold, but Vdsat grows with temperature, so ss_hot sets it.
      - serious
@@ -71,7 +74,8 @@ handled, and its state. Figures name the run that made them in the README's resu
      - Each run saves only the nodes it measures; the bench times are recorded in the README.
      - CI log. With the first integrator extracted, the whole of CI took 30 minutes on 8 cores, but
        the slow-mode bitstream run at ff_cold took 1040 s with every core busy, over the plan's 10
-       minutes a run. Open, listed in ``signoff/pending``.
+       minutes a run; the model's 297-cycle replay at ff_cold took 855 s with two other runs on the
+       machine. Open, both listed in ``signoff/pending``.
    * - R2-1
      - The CMFB on the diode loads cannot move the output common mode (as DR-1).
      - serious
@@ -83,7 +87,9 @@ handled, and its state. Figures name the run that made them in the README's resu
      - serious
      - The loop benches measure the loop gain at 0 and +-0.4 V differential output at every corner.
        The model must take that gain curve and the clipping limits, so that the SNDR rows respond.
-     - The model is not built yet; the rule stands in its pending row.
+     - The model takes the loop gains at 0 and +-0.4 V (its own OTA decks, both phases) as a
+       quadratic of 1/T in the output, and clips at the output that the OTA reaches with its inputs
+       overdriven; the sndr rows therefore respond to both. Handled.
    * - R2-3
      - The settling bench had no true final value: with the real clock, integration ends near 38 ns
        and a reading against the end of the phase passes slow settling.
@@ -133,7 +139,8 @@ handled, and its state. Figures name the run that made them in the README's resu
        the crossings (the plan's own finding), so the mirrors stay; the input pair's bulk went to VDD
        and the mirror loads to low Vt (both for the corner crossings), which raised the pair's gm, and
        the estimate fell under the plan's 260 pV^2 (the README gives it at every corner).
-     - ``ota1_loop``: ``inband_noise_pv2_estimate``. Fixed; the model takes the measured figure.
+     - ``ota1_loop``: ``inband_noise_pv2_estimate``. Fixed; the model takes OTA1's white and flicker
+       noise from its own .noise run of the same loop, an estimate likewise.
    * - R3-4
      - The settling bench's warm-up did not do what its comment said: y1 started the step near 0 V,
        not low.

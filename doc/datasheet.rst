@@ -1,0 +1,183 @@
+Second-order delta-sigma modulator, SKY130: datasheet
+=====================================================
+
+What it does
+------------
+
+One channel of a stereo audio ADC: a fully differential, second-order, single-bit switched-capacitor
+delta-sigma modulator on SKY130 at 1.8 V. It turns a differential analog input of up to 2 V
+peak-to-peak into a one-bit stream at the clock rate, whose density of ones follows the input
+(DOUT = 1 feeds back +VREF). A decimation filter outside this IP takes the stream down to the audio
+rate. A static SPEED pin selects one of two modes:
+
+============= ============= ================ ===== ================================
+Mode          Clock         Signal band      OSR   OTA currents
+============= ============= ================ ===== ================================
+slow (0)      5.6448 MHz    22.05 kHz        128   tail 100 uA (OTA1), 50 uA (OTA2)
+fast (1)      11.2896 MHz   44.1 kHz         128   doubled
+============= ============= ================ ===== ================================
+
+The loop is y1 += 0.25 (x - v), y2 += 0.5 y1 - 0.25 v, v = sign(y2), with x and v in units of
+VREF = VREFP - VREFN = 1 V; its noise transfer is (1 - z^-1)^2. The first integrator's OTA is
+chopped at fs/2, so that its flicker noise leaves the audio band.
+
+Ports
+-----
+
+============ ========= ========== ==========================================================================
+Port         Direction Level      Notes
+============ ========= ========== ==========================================================================
+VDD, VSS     supply    1.8 V      1.71 to 1.89 V
+CLK          in        0/VDD      5.6448 or 11.2896 MHz, 50 % duty, from a 50 ohm source with 1 ns edges
+SPEED        in        0/VDD      static; 1 selects the fast mode and doubles every OTA current
+VINP, VINN   in        CM 0.9 V   full scale 2 V peak-to-peak differential; source 100 ohm a side
+VREFP, VREFN in        1.4, 0.4 V from sources of 20 ohm; VREF = 1 V
+VCM          in        0.9 V      output common mode of both integrators
+VCMI         in        0.45 V     OTA input common mode and top-plate reset level
+IBIAS        in        10 uA      sunk from the bias block's pMOS diode to VDD (counted in supply power)
+DOUT         out       0/VDD      the bitstream; changes just after P1 rises, so a flip-flop clocked by CLK
+                                  takes it (the benches load it with sky130_fd_sc_hd__dfxtp_1)
+============ ========= ========== ==========================================================================
+
+Operating conditions: 1.71 to 1.89 V, -40 to 85 C. Every figure below holds at the four corners of
+the specification: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold
+(1.89 V, -40 C), the slow corners with high and ff_cold with low resistors and capacitors.
+
+Where the figures come from
+---------------------------
+
+Three kinds of figure, each named as such:
+
+- **model**: the Python model in ``model/`` (numpy, scipy, numba). SNDR and dynamic range need records
+  far longer than a transistor run in CI can make, so they come from the model. At each corner the
+  model bench simulates the blocks on transistors with its own decks, takes every parameter from them,
+  and checks itself against a 256-cycle whole-modulator transistor run (the replay).
+- **extracted**: transistor runs in which the first integrator's two drawn cells (``ota1`` and
+  ``int1_network``) are the C-only extractions of their layouts and every other block its schematic.
+- **schematic**: transistor runs of schematics, with junction areas and estimated wire loads.
+
+Noise in a clocked circuit is not simulated by ngspice in transient; every noise figure is an estimate
+from .noise with the clocks held, and says so.
+
+Unless a line names another run, every figure comes from one run: ``signoff run`` on
+``signoff/modulator.toml`` and ``signoff/integrator1.toml`` in the clean-clone CI run (``bash .ci/run``
+with an empty HOME) of commit 9dd7ff8 on 2026-12-23. The tables of every row and of the model's
+parameters are written from that run's folder by ``scripts/datasheet_tables.py``.
+
+Main figures
+------------
+
+====================================================== =============== ================= ==============
+Figure                                                 Limit           Worst corner      From
+====================================================== =============== ================= ==============
+SNDR, 22.05 kHz band, -3 dBFS at 1.419 kHz, slow mode  at least 80 dB  84.1 dB (tt)      model
+SNDR, 44.1 kHz band, -3 dBFS at 1.419 kHz, fast mode   at least 72 dB  83.6 dB (ff_cold) model
+Dynamic range, 22.05 kHz band (stretch)                at least 88 dB  89.4 dB (tt)      model
+Model against transistors, y1 rms over 256 cycles      at most 2 %     1.75 % (ff_cold)  model, extracted
+Mean of the bitstream at +0.3 FS, both modes           0.275 to 0.325  0.289 (tt, fast) extracted
+Settling of the largest step at 38 ns, fast mode       at most 0.1 %   0.0082 % (ss_hot) extracted
+Supply power, fast mode, tt                            at most 3.6 mW  1.91 mW           extracted
+Supply power, slow mode, tt                            (same limit)    0.98 mW           extracted
+Comparator offset, sigma of 30 samples (stretch)       at most 10 mV   2.61 mV (tt)      schematic
+====================================================== =============== ================= ==============
+
+Supply power counts VDD's current with IBIAS (sunk from the bias block's diode) and without the
+references' currents. Drawn area: ``ota1`` 1,623 um2 and ``int1_network`` 76,946 um2 (78,569 um2 for
+the first integrator; ``signoff/integrator1.toml``, DRC clean, LVS matched). The second integrator,
+clock generator, comparator and bias are not drawn yet.
+
+Swing at -3 dBFS (model, differential peaks over a 2^17-cycle record): y1 0.77 to 0.81 V and y2 0.70
+to 0.83 V over the four corners and both modes, against OTA clip levels of about +-1.8 V differential.
+The loop gains are measured at 0 and +-0.4 V differential (R2-2), where they fall by at most 1 dB;
+beyond that the model extrapolates its quadratic of 1/T, which is not measured. The transistor spectrum run's peaks at -3 dBFS in the fast mode were 0.87 V (y1) and 0.76 V (y2).
+
+Every row at every corner
+-------------------------
+
+A cell gives the slow mode, then the fast mode, where a row holds in both. The model's parameters
+follow the rows: each is fitted at its corner by the model bench.
+
+.. include:: datasheet_tables.rst
+
+Model against transistors
+-------------------------
+
+The model replays the transistor run's recorded input and bitstream through its own first integrator
+and compares y1 at the end of each integration phase, over 256 cycles in the fast mode with a -3 dBFS
+sine at fs/256: the row model_agreement. Each non-ideality is an equation of its own in
+``model/loop.py``: finite DC gain falling with the output swing (a quadratic of 1/T through the loop
+gains at 0 and +-0.4 V), the phases' two feedback factors, settling limited by the crossing and the
+slew rate, clipping at the OTA's swing, kT/C of every sampling capacitor, OTA1's white and flicker
+noise times the chopping sign, OTA2's noise, the comparator's offset, the capacitors as extracted with
+the kit's MIM matching drawn once, and the first integrator's loss at each chopper swap.
+
+That last one was found by the replay: the first version of the model, without it, disagreed by 8 %.
+At each swap the first integrator loses about 0.4 % of its state and about 0.6 to 0.9 mV that follows
+the last decision (design notes, "The first integrator loses part of its state at each chopper swap").
+It acts as a leak of about 48 dB, over the OSR, and costs little SNDR; the model's chop_loss deck
+measures it at each corner in the fast mode, and the slow mode uses the same figure.
+
+Transistor spectrum
+-------------------
+
+``make spectrum`` ran the whole modulator on transistors, first integrator extracted, at tt in the
+fast mode, with a -3 dBFS sine on bin 13 of 8,192 cycles (17.92 kHz) after 64 cycles of warm-up, and
+put the bitstream that the kit's flip-flop takes from DOUT through the SNDR code. It ran from the
+working tree just before commit f70d470, with that commit's spectrum deck and a circuit unchanged
+since 6ed17d8, and took 3 h 41 min on one core while CI runs shared the machine. Beside it, the
+model at tt with the same stimulus, window and record length (parameters from the CI run above):
+
+=================================== ============= =============
+Same stimulus, 44.1 kHz band        Transistors   Model
+=================================== ============= =============
+SNDR                                37.6 dB       83.8 dB
+Signal                              -3.09 dBFS    -3.10 dBFS
+In-band noise and distortion        -40.7 dBFS    -86.9 dBFS
+Largest harmonic in the band (2nd)  -37.6 dBc     -83.8 dBc
+y1 and y2 peaks (differential)      0.87, 0.76 V  (model at -3 dBFS: 0.80, 0.79 V)
+=================================== ============= =============
+
+The difference is far over 3 dB, and its cause is found: it is not the loop. Taking each decision
+from the sign of y2 at the strobe of the same transistor run instead of from the flip-flop gives
+84.3 dB, within 0.5 dB of the model. The recorded bitstream differs from those decisions in 20 of
+the 8,192 cycles (0.24 %), with y2 between 29 and 238 mV at each, far beyond any offset; such errors
+are outside the loop, so nothing shapes them, and they make a flat floor near -50 dBFS a bin. In
+each of them the flip-flop's output changed at the falling edge of CLK, half a cycle early (17 of its
+4,111 transitions; every other one falls within 5 % of a cycle after the rising edge). So the IP's
+loop meets the model, but a DOUT capture that the bench's flip-flop takes on the wrong clock edge
+spoils the recorded stream now and then. A rerun of the first 80 cycles showed two of them: CLK fell
+cleanly in about 1 ns, DOUT had held the new decision for 40 ns, and the flip-flop's output followed
+DOUT within 0.4 ns of the fall. Why the kit's cell does so is not found, and the item stands open in
+``signoff/pending``; the 2nd harmonic that the code
+names is the noise of that floor inside the 2nd harmonic's lobe. The 3rd harmonic lies beyond the
+band (bin 39). The transistor run's y1 peak, 0.87 V, is over the model's 0.80 V.
+
+Plots
+-----
+
+.. image:: model_spectrum.png
+
+.. image:: model_sndr_level.png
+
+.. image:: layout_ota1.png
+
+.. image:: layout_int1_network.png
+
+``doc/plot_model.py`` makes the first two from the tt model run named above (its fitted parameters,
+rerun with the bench's stimulus and seeds); ``doc/plot_layout.py`` makes the layout pictures from the
+GDS that ``make layout`` writes.
+
+Limits of this version
+----------------------
+
+- The bitstream that a flip-flop clocked by CLK takes from DOUT held 20 wrong bits in 8,192 cycles of
+  the transistor spectrum run: the flip-flop changed state at CLK's falling edge (above). Until that
+  is understood, take DOUT with care; the loop's own decisions are sound.
+- The first integrator loses part of its state at each chopper swap (above). A chopper clock that
+  changes state away from the output swap is the circuit's way out, and is not built.
+- The comparator's isolation switches cut its kick on y2 by only about 10 % (review finding R3-1);
+  decisions, decision time and offset hold.
+- A whole-modulator transistor run takes over DR-8's 10 minutes on one core at ff_cold with all cores
+  busy (``signoff/pending``).
+- Only the first integrator is drawn; the second integrator, the clock generator, the comparator and
+  the bias are schematics.

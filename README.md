@@ -22,15 +22,11 @@ VREF = VREFP - VREFN = 1 V; full scale is 2 V peak-to-peak differential.
 
 All figures below come from one run: `signoff run` on `signoff/integrator1.toml` and
 `signoff/modulator.toml` in the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit
-3d6fdf5 on 2026-12-22. Since then only documents, one open item in `signoff/pending`, the bitstream
-plot's title and a refactor of one layout script have changed (the refactor leaves the drawn geometry identical, checked by an XOR of the
-two GDS files on every layer). A second clean-clone CI run, of commit 4878f85, gave the same figures
-in every row and took 31 minutes. After it, the settling bench's two transients became one loop and
-the leak bench's comment was corrected; `signoff sim` of the settling bench at tt gave the same
-figures as the CI run, and the leak bench at the fast, hot crossing the same as `make crossings`.
-Corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
-85 C) and ff_cold (1.89 V, -40 C). Where a row holds in both modes, a cell gives the slow mode
-(5.6448 MHz) then the fast mode (11.2896 MHz).
+9dd7ff8 on 2026-12-23, unless a line names another run. Corners are those of the locked limits: tt
+(1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Where a row
+holds in both modes, a cell gives the slow mode (5.6448 MHz) then the fast mode (11.2896 MHz).
+`doc/datasheet.rst` holds the same figures for a user of the IP, with every row and the model's
+parameters at every corner.
 
 The first integrator is drawn: `layout/ota1.tcl` and `layout/int1_network.tcl` draw its two cells,
 and every whole-modulator, settling and OTA1 loop run simulates their C-only extractions, with the
@@ -50,14 +46,17 @@ other blocks on their schematics. "Extracted" below means exactly that.
 | ota2_pm_sampling (deg) | at least 55 | 76.8 / 76.4 | 77.5 / 76.8 | 77.8 / 77.5 | 75.4 / 74.8 | schematic |
 | ota2_cm_pm (deg) | at least 45 | 90.0 / 90.0 | 90.5 / 90.4 | 90.0 / 90.1 | 90.2 / 90.1 | schematic |
 | power_fast: supply power, fast mode, references excluded (mW) | at most 3.6 | 1.91 | | | | extracted |
-| sndr_22k (dB) | at least 80 | not measured | | | | model, not built |
-| sndr_44k (dB) | at least 72 | not measured | | | | model, not built |
-| model_agreement (%) | at most 2 | not measured | | | | model, not built |
-| dynamic_range_22k, stretch (dB) | at least 88 | not measured | | | | model, not built |
+| sndr_22k: -3 dBFS at 1.419 kHz, 22.05 kHz band, slow mode (dB) | at least 80 | 84.1 | 84.4 | 84.6 | 84.2 | model |
+| sndr_44k: -3 dBFS at 1.419 kHz, 44.1 kHz band, fast mode (dB) | at least 72 | 85.1 | 84.5 | 84.6 | 83.6 | model |
+| model_agreement: y1, model against the transistor replay, rms over 256 cycles (% of VREF) | at most 2 | 1.11 | 0.46 | 0.61 | 1.75 | model, extracted |
+| dynamic_range_22k, stretch (dB) | at least 88 | 89.4 | 90.6 | 90.2 | 90.2 | model |
 | comparator_offset_sigma, stretch, 30 samples (mV) | at most 10 | 2.61 | | | | schematic, mismatch |
 
-The model rows stand in `signoff/pending` until the model is built; the verdict of the modulator's
-configuration is SIGNOFF OPEN for them alone.
+Both configurations end in SIGNOFF PASS in that run: every row of the specification and every one of
+the project's rows is met at every corner, the stretch rows too, and the three planted faults are
+caught. `signoff/pending` still lists four items of the project's own: the whole-modulator run times
+against DR-8 (the bitstream and the model's replay), the CI time, and the flip-flop on DOUT that
+sometimes changes state at CLK's falling edge (below).
 
 ### The drawn cells (`signoff/integrator1.toml`, kind analog): SIGNOFF PASS
 
@@ -98,6 +97,7 @@ These hold the architecture's block budgets and cases from the design reviews (R
 | comparator_wrong_decisions | 0 | 0 | 0 | 0 | 0 | schematic |
 | gate_nonoverlap: at the first integrator's switch gates, fast mode (ns) | at least 0.5 | 1.13 | 1.50 | 1.53 | 0.84 | extracted |
 | settling_final_value: drift of the final value, fast mode (%) | at most 0.01 | 0 | 0 | 0 | 0 | extracted |
+| power_slow: supply power, slow mode, references excluded, held to the fast mode's limit (mW) | at most 3.6 | 0.98 | | | | extracted |
 
 ### Other figures the benches print
 
@@ -128,6 +128,56 @@ is now under the plan's 260 pV^2 at every corner.
 
 The plot is made by `doc/plot_bitstream.py` from the tt, fast-mode bitstream run of the CI run above.
 
+### The model
+
+`model/` is the modulator's Python model (numpy, scipy, numba). `model/loop.py` runs the loop cycle by
+cycle with each non-ideality as its own equation: finite DC gain that falls with the output (1/T
+quadratic through the loop gains at 0 and +-0.4 V, R2-2), the two phases' feedback factors, settling
+limited by the integration loop's crossing and by slew, clipping at the swing that the OTA reaches,
+kT/C of every sampling capacitor at the corner's temperature, OTA1's white and flicker noise times the
+chopping sign, OTA2's noise, the comparator's offset, the capacitors as extracted with the kit's MIM
+matching, and the first integrator's loss at each chopper swap (below).
+
+The `model` bench in `signoff/modulator.toml` (`python3 -m model.bench`) runs at each corner. Its own
+decks (`model/decks/`), simulated through the corner's header and netlist with the first integrator
+extracted, give every parameter: both OTAs in their integrators at both speeds (loop gain at 0 and
++-0.4 V in the integration phase and at 0 V in the sampling phase, crossings, clip levels, offset,
+transconductance and largest output current, and .noise), the comparator's systematic offset, the
+first integrator's sampling-phase loss (`chop_loss`), and a 297-cycle whole-modulator replay. The
+model's SNDR comes from the SNDR code (`model/sndr.py`: a Kaiser window of beta 16, DC and the tone six
+bins either side) on 2^17-cycle records at -3 dBFS and 1.419 kHz; the dynamic range from a sweep of
+the input level, where the fitted SNDR line crosses 0 dB. Every random draw has a fixed seed. The bench
+prints every fitted parameter beside the four figures; `doc/datasheet.rst` tabulates them.
+
+The replay records the input at each P1A fall, the decision in each P2 and y1 at each P2A fall over
+cycles 42 to 297 of a fast-mode run with a -3 dBFS sine at fs/256; the model replays the input and
+bitstream through its first integrator from the transistor run's y1 at cycle 41. Its first version
+disagreed by 8.2 % at tt. The transistor run's steps showed integration phases exactly as the model
+had them and the whole error in the sampling phases: at each chopper swap the first integrator loses
+about 0.4 % of its state and 0.6 to 0.9 mV that follows the last decision. The model now carries that
+loss, measured by its `chop_loss` deck (a separate whole-modulator run with its own input) in the fast
+mode and used in both; the slow mode's own loss was about a sixth smaller at tt, so the slow figures
+lean pessimistic. The loss is a leak of about 48 dB and costs the SNDR little; a chopper clock that
+changes state away from the output swap would remove it, and is not built (design notes).
+
+The model finds OTA1's flicker noise in band small: with chopping taken out of the model, SNDR in the
+22.05 kHz band falls by at most 1.6 dB (ss_hot) and by 0.9 dB at tt (`sndr_22k_unchopped_db`); the
+noise draws of each run leave a few tenths of a dB either way.
+
+### Transistor spectrum (`make spectrum`, outside CI)
+
+The whole modulator on transistors (first integrator extracted) at tt in the fast mode, with a -3 dBFS
+sine on bin 13 of 8,192 cycles after 64 of warm-up, took 3 h 41 min on one core (run from the working
+tree just before commit f70d470, with that commit's deck and a circuit unchanged since 6ed17d8; the
+model's figure uses the tt parameters of the CI run above). Through the SNDR
+code its recorded bitstream gives **37.6 dB**, against the model's 83.8 dB for the same stimulus.
+The loop is not the cause: the same run's decisions, read as the sign of y2 at each strobe, give
+84.3 dB. The flip-flop that the bench hangs on DOUT changed state at the falling edge of CLK in 17 of
+its 4,111 transitions, so 20 of the 8,192 recorded bits (0.24 %) are not the loop's decisions; those
+errors lie outside the loop and make a flat floor near -50 dBFS a bin. The cause of those captures is
+not isolated and stands open in `signoff/pending` (`dout_capture`); `doc/datasheet.rst` gives the
+whole comparison.
+
 ### Corner crossings
 
 `make -j4 crossings` runs each block's shortest bench and the bitstream bench once at the two
@@ -146,27 +196,35 @@ for more, and is not built. `doc/design_notes.rst` keeps each failure met on the
 
 ### Planted faults
 
-Each is a patch in `tests/faults/` that signoff applies to a copy of the project; both were caught
-in the run above.
+Each is a patch in `tests/faults/` that signoff applies to a copy of the project; all three were
+caught in the run above.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
 | `tgate_pmos_gate_on_en`: the transmission gate's pMOS gate wired to EN | modulator | row input_switch_ron |
 | `array_map_typo`: one Ci1+ unit of the array map typed as Ci1- | integrator1 | LVS |
+| `int1_decision_swapped`: the first integrator's D and DB pins taken in swapped order, so its references feed back the opposite of the decision | modulator | row model_agreement (the model replays the decision that the comparator made): int1_rms_pct 302 to 318 % at the corners |
 
 ### Bench times
 
-From the same CI run: 30 minutes for the whole of `.ci/run` on 8 cores, 228 CPU minutes in all, with
-every core busy for most of it. Times a run, on one core each:
+From the same CI run: 65 minutes for the whole of `.ci/run` on 8 cores, 324 CPU minutes (the modulator's spec
+alone 43 minutes), with every core busy and, for most of it, the transistor spectrum run (`make
+spectrum`) sharing the machine. That is over the aim of 30 minutes; the item stands in
+`signoff/pending`. Times a run, on one core each (from each run folder's files):
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| bitstream | 8 | 450 to 1040 s; ff_cold in the slow mode is the longest, over DR-8's 10 minutes under this load (listed in `signoff/pending`) |
-| settling | 4 (two transients each) | 443 to 462 s |
-| power | 1 | 202 s |
-| comparator_offset | 30 mismatch samples | 172 to 203 s |
-| clock_gen | 4 corners and 10 mismatch samples | 27 to 32 s |
-| ota1_loop, ota2_loop, switches, comparator | 4 to 8 each | 2 to 48 s |
+| model | 4 corners | 822 to 1353 s, of which the replay 605 to 629 s and 1008 s at ff_cold, over DR-8's 10 minutes (listed in `signoff/pending`) |
+| bitstream | 8 | 610 to 1349 s; ff_cold in the slow mode is the longest (listed in `signoff/pending`) |
+| settling | 4 (two transients each) | 610 to 623 s |
+| power | 2 | 235 to 264 s |
+| comparator_offset | 30 mismatch samples | 106 to 126 s (the ramps now span +-20 mV, seven times the offset's sigma, against +-40 mV before) |
+| clock_gen | 4 corners and 10 mismatch samples | 26 to 36 s |
+| ota1_loop, ota2_loop, switches, comparator | 4 to 8 each | 3 to 51 s |
+
+In this run signoff started the command bench (`model`) only once the deck benches were under way,
+although it stands first in the configuration, so its ff_cold run ended the spec check; the planted
+fault `int1_decision_swapped` then ran the model bench at four corners again (1273 s for the faults).
 
 ## Set-up and test
 
@@ -186,6 +244,14 @@ corner crossings of `benches/crossings.toml` and writes `doc/crossings.rst`. `ma
 CI (about three hours on one core), runs the whole modulator on transistors for 8,256 cycles at tt in
 the fast mode with a -3 dBFS tone on an exact bin, and puts its bitstream through the SNDR code
 (`build/spectrum/report.txt`).
+
+`make test` runs the project's own tests (`python3 -m pytest -q tests`): the model's equations on cases
+with known answers, the SNDR code (a tone in white noise of known power, a window left out, the band's
+edge off by one bin, two unequal tones in both orders, a truncated and a garbled bitstream file, which
+must fail with a clear error) and the bitstream measurement. One case is a listed miss, marked as an
+expected failure so that it does not fail CI: `test_ideal_second_order_loop_is_plausible[0.125]` feeds
+the SNDR code a loop with y2 += 0.5 y1 - 0.125 v, whose poles sit on the unit circle, so its 42 dB lies
+outside the test's 75 to 100 dB; the same test with the design's 0.25 passes.
 
 The project needs these tools:
 
