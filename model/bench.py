@@ -115,7 +115,6 @@ def main():
     # slow mode's own deck gave a loss about a sixth smaller, so the slow mode's figures are a little
     # pessimistic, and the slow deck's 2.5 minutes a corner are saved
     fast_loss = params.hold_fit(*blocks.chop_loss_deck(1, folder, header, netlist), vdd, blocks.crossings)
-    loss = {0: fast_loss, 1: fast_loss}
     started = time.monotonic()
     rvalues, waves = blocks.replay_deck(folder, header, netlist)
     replay_seconds = time.monotonic() - started
@@ -154,7 +153,7 @@ def main():
         t_int = t_int_fast + (1 / fs - period_fast) / 2
         i1 = params.integrator(ota[("ota1", speed)], cs1, ci1, t_int)
         i1.update({"cs_f": cs1, "ci_f": ci1})
-        i1.update(loss[speed])
+        i1.update(fast_loss)
         i2 = params.integrator(ota[("ota2", speed)], cs2 + cr2, ci2, t_int)
         i2.update({"a": cs2 / ci2, "b": cr2 / ci2, "cs_f": cs2, "cr_f": cr2, "ci_f": ci2})
         o1 = params.noise_fit(ota[("ota1", speed)])

@@ -121,29 +121,27 @@ def comparator_deck(folder, header, netlist):
     return figures(text, ["offset_mv", "hysteresis_mv"], "comparator")
 
 
+def transient_deck(deck, name, written, speed, folder, header, netlist):
+    """A model deck with a transient that echoes t0_s, tclk_s and ncycle and writes its waveforms."""
+    sub = os.path.join(folder, name)
+    os.makedirs(sub, exist_ok=True)
+    text = run_deck(deck, name, sub, header, netlist, {"speed": speed})
+    values = figures(text, ["t0_s", "tclk_s", "ncycle"], name)
+    path = os.path.join(sub, written)
+    if not os.path.exists(path):
+        raise BlockError(f"{name}: the deck wrote no {written}")
+    return values, read_columns(path)
+
+
 def replay_deck(folder, header, netlist):
     """The whole modulator on transistors in fast mode; its sampled input, bitstream and y1."""
-    sub = os.path.join(folder, "replay")
-    os.makedirs(sub, exist_ok=True)
-    text = run_deck("model/decks/replay.sp", "replay", sub, header, netlist, {"speed": 1})
-    values = figures(text, ["t0_s", "tclk_s", "ncycle"], "replay")
-    path = os.path.join(sub, "replay.txt")
-    if not os.path.exists(path):
-        raise BlockError("replay: the deck wrote no replay.txt")
-    return values, read_columns(path)
+    return transient_deck("model/decks/replay.sp", "replay", "replay.txt", 1, folder, header, netlist)
 
 
 def chop_loss_deck(speed, folder, header, netlist):
     """The first integrator through its sampling phases, clocks running, at one speed."""
-    name = f"chop_loss_speed{speed}"
-    sub = os.path.join(folder, name)
-    os.makedirs(sub, exist_ok=True)
-    text = run_deck("model/decks/chop_loss.sp", name, sub, header, netlist, {"speed": speed})
-    values = figures(text, ["t0_s", "tclk_s", "ncycle"], name)
-    path = os.path.join(sub, "chop_loss.txt")
-    if not os.path.exists(path):
-        raise BlockError(f"{name}: the deck wrote no chop_loss.txt")
-    return values, read_columns(path)
+    return transient_deck("model/decks/chop_loss.sp", f"chop_loss_speed{speed}", "chop_loss.txt", speed,
+                          folder, header, netlist)
 
 
 def crossings(time, wave, level, rising):

@@ -11,23 +11,15 @@ SNDR and largest harmonic beside the transistors'.
 """
 
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model import loop, sndr  # noqa: E402
+from model import blocks, loop, sndr  # noqa: E402
 
 SAMPLE_PHASE = 0.75
-
-
-def value(log, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if not match:
-        raise sndr.SpectrumError(f"no '{name}' line in the run log")
-    return float(match.group(1))
 
 
 def model_same_stimulus(params_path, fs, nwarm, nfft, kbin, amp, seed=2000):
@@ -45,14 +37,10 @@ def model_same_stimulus(params_path, fs, nwarm, nfft, kbin, amp, seed=2000):
 def main(folder, params_path=None, vdd=1.8):
     with open(os.path.join(folder, "run.log")) as handle:
         log = handle.read()
-    t0, period = value(log, "t0_s"), value(log, "tclk_s")
-    nwarm, nfft, kbin = int(value(log, "nwarm")), int(value(log, "nfft")), int(value(log, "kbin"))
-    with open(os.path.join(folder, "spectrum.txt")) as handle:
-        names = handle.readline().split()
-        data = np.loadtxt(handle)
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise sndr.SpectrumError("spectrum.txt is garbled")
-    cols = {name: data[:, i] for i, name in enumerate(names)}
+    value = blocks.figures(log, ["t0_s", "tclk_s", "nwarm", "nfft", "kbin", "amp_fs"], "run.log")
+    t0, period = value["t0_s"], value["tclk_s"]
+    nwarm, nfft, kbin = int(value["nwarm"]), int(value["nfft"]), int(value["kbin"])
+    cols = blocks.read_columns(os.path.join(folder, "spectrum.txt"))
     time = cols["time"]
     # the decision of cycle k is on q through cycle k + 1
     cycles = np.arange(nwarm + 1, nwarm + nfft + 1)
@@ -76,8 +64,7 @@ def main(folder, params_path=None, vdd=1.8):
     print(f"y1_peak_v = {np.max(np.abs(cols['y1'][window])):.4f}")
     print(f"y2_peak_v = {np.max(np.abs(cols['y2'][window])):.4f}")
     if params_path:
-        amp = value(log, "amp_fs")
-        model, corner = model_same_stimulus(params_path, fs_read, nwarm, nfft, kbin, amp)
+        model, corner = model_same_stimulus(params_path, fs_read, nwarm, nfft, kbin, value["amp_fs"])
         print(f"model_corner: {corner}")
         print("\n".join(sndr.report(model, prefix="model_")))
 
@@ -85,6 +72,6 @@ def main(folder, params_path=None, vdd=1.8):
 if __name__ == "__main__":
     try:
         main(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else None)
-    except (sndr.SpectrumError, OSError, KeyError, ValueError, IndexError) as error:
+    except (sndr.SpectrumError, blocks.BlockError, OSError, KeyError, ValueError, IndexError) as error:
         print(f"spectrum_report: {error}", file=sys.stderr)
         sys.exit(1)
