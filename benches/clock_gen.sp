@@ -1,4 +1,4 @@
-clock_gen bench: two-phase clocks, advanced phases and chopper divider under their loads
+clock_gen bench: two-phase clocks, advanced phases, chopper divider and the input chopper's retimed clocks under their loads
 * CLK from a pulse source through 50 ohm with 1 ns edges; fclk is 11.2896 MHz or 5.6448 MHz
 .param fclk=11.2896e6
 .param tper={1/fclk}
@@ -13,6 +13,8 @@ vclk clks 0 pulse(0 {vdd} 2n {tr} {tr} {tper/2-tr} {tper})
 rclk clks clk 50
 
 xdut vdd 0 clk p1 p1b p2 p2b p1a p1ab p2a p2ab ch chb clock_gen
+* the input chopper's clocks, retimed at the fall of P2A as in the first integrator
+xret vdd 0 p2a chb chi chib chop_retime
 
 * loads: MIM caps standing for the switch gates (2 fF/um2 plus 0.38 fF/um of edge):
 * 11x11 um 259 fF on P1, P1B, P2, P2B; 8.5x8.5 um 151 fF on P1A..P2AB; 14x14 um 403 fF on CH, CHB
@@ -26,10 +28,13 @@ xc7 p2a 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1
 xc8 p2ab 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1
 xc9 ch 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 xc10 chb 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+* 5x5 um 58 fF on CHI, CHIB: the input chopper's gates and its bus in int1_network
+xc11 chi 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xc12 chib 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 .control
 set num_threads=1
-save v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1a) v(p1ab) v(p2a) v(p2ab) v(ch) v(chb) i(vdd)
+save v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1a) v(p1ab) v(p2a) v(p2ab) v(ch) v(chb) v(chi) v(chib) i(vdd)
 tran 10p $&tstop
 * window: the last four clock periods, starting just before a rising CLK edge
 let tm = tstop - 4*tper
@@ -63,6 +68,18 @@ meas tran t_x2 when v(ch)=v(chb) cross=2 td=$&tm
 meas tran v_x1 find v(ch) at=t_x1
 meas tran v_x2 find v(ch) at=t_x2
 meas tran iavg avg i(vdd) from=$&tm to=$&tstop
+* input chopper clocks: CHI and CHIB cross after the fall of P2A and before the rise of P1, so the input
+* chopper changes state at the quiet end of the integration, ahead of the output chopper (CH, CHB)
+meas tran t_xi1 when v(chi)=v(chib) cross=1 td=$&tm
+let dchi = abs(v(chi) - v(chib))
+let vdone = 1.6*vh
+meas tran t_xi_end when dchi=$&vdone rise=1 td=$&t_xi1
+let tmid2 = t_p2r + tper/4
+meas tran vchi_mid find v(chi) at=$&tmid2
+meas tran vch_mid find v(ch) at=$&tmid2
+let tmid1 = t_x1 + 5n
+meas tran vchi_mid1 find v(chi) at=$&tmid1
+meas tran vch_mid1 find v(ch) at=$&tmid1
 * non-overlap of the true phases: last fall of one family to first rise of the other
 let no21 = min(t_p1r, t_p1ar) - max(t_p2f, t_p2af)
 let no12 = min(t_p2r, t_p2ar) - max(t_p1f, t_p1af)
@@ -88,6 +105,10 @@ let ch_cross_dev_v = max(abs(v_x1 - vh), abs(v_x2 - vh))
 * CH/CHB cross this long after the rise of P1
 let ch_delay_ns = (t_x1 - t_p1r)*1e9
 let i_avg_ua = -iavg*1e6
+let chi_after_p2a_ns = (t_xi1 - t_p2af)*1e9
+let chi_lead_ns = (t_x1 - t_xi1)*1e9
+let chi_done_before_p1_ns = (t_p1r - t_xi_end)*1e9
+let chi_state_error_v = max(abs(vchi_mid - vch_mid), abs(vchi_mid1 - vch_mid1))
 let f_mhz = 1e-6/tper
 
 * 10-90 % edges of the loaded outputs, first rise and fall in the window
@@ -123,6 +144,10 @@ echo "ch_period_ns = $&ch_period_ns"
 echo "ch_skew_ns = $&ch_skew_ns"
 echo "ch_cross_dev_v = $&ch_cross_dev_v"
 echo "ch_delay_ns = $&ch_delay_ns"
+echo "chi_after_p2a_ns = $&chi_after_p2a_ns"
+echo "chi_lead_ns = $&chi_lead_ns"
+echo "chi_done_before_p1_ns = $&chi_done_before_p1_ns"
+echo "chi_state_error_v = $&chi_state_error_v"
 echo "i_avg_ua = $&i_avg_ua"
 echo "edge_p1_rise_ns = $&edge_p1_rise_ns"
 echo "edge_p1_fall_ns = $&edge_p1_fall_ns"

@@ -1,5 +1,5 @@
 int1_ratio: charge gain Cs1/Ci1 of the first integrator's integration phase, on int1_network alone
-* Phases held as in the integration phase: P2, P2A high, P1, P1A low; CH high (sp onto GN), D high
+* Phases held as in the integration phase: P2, P2A high, P1, P1A low; CH and CHI high (sp onto GN), D high
 * (bp on VREFP, bn on VREFN). OTA1's side is held by sources: GP and GN at VCMI through 0 V sources
 * that read the summing-node currents, OP and ON driven at VCM, VCMC held at VCM.
 * Small-signal runs at 10 kHz, where every switch is a short against the 0.5 pF units:
@@ -39,7 +39,7 @@ vop op 0 dc 0.9 ac 0
 von on 0 dc 0.9 ac 0 180
 vvcmc vcmc 0 0.9
 
-xdut vdd 0 vinp vinn vrefp vrefn vcmi vcm vbcm p1 p1b p2 p2b p1a p1ab p2a p2ab ch chb d db
+xdut vdd 0 vinp vinn vrefp vrefn vcmi vcm vbcm p1 p1b p2 p2b p1a p1ab p2a p2ab ch chb ch chb d db
 + y1p y1n gp gn op on vcmc int1_network
 
 .control

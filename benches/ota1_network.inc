@@ -1,7 +1,8 @@
 * OTA1 in its integrator, the network side of the loop benches (ota1_loop and the model's OTA deck)
 
-* first integrator around OTA1; y1 carries the second integrator's sampling path
-xnet vdd 0 vinp vinn vrefp vrefn vcmi vcm vbcm p1 p1b p2 p2b p1a p1ab p2a p2ab ch chb d db
+* first integrator around OTA1; y1 carries the second integrator's sampling path. With the clocks held,
+* the input chopper's clocks (CHI, CHIB) are CH and CHB, the state that both choppers share in a phase
+xnet vdd 0 vinp vinn vrefp vrefn vcmi vcm vbcm p1 p1b p2 p2b p1a p1ab p2a p2ab ch chb ch chb d db
 + y1p y1n gp gn opn onn vcmcn int1_network
 vnoise gp gpo dc 0 ac 0
 xota vdd 0 gpo gn op on vcmco vbp vbpc vbnc ota1

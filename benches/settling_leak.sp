@@ -14,9 +14,12 @@ xint1 vdd 0 vinp vinn vrefp vrefn vcmi vcm vbcm vbp vbpc vbnc
 + p1 p1b p2 p2b p1a p1ab p2a p2ab ch chb d db y1p y1n integrator1_probe
 .subckt integrator1_probe VDD VSS VINP VINN VREFP VREFN VCMI VCM VBCM VBP VBPC VBNC
 + P1 P1B P2 P2B P1A P1AB P2A P2AB CH CHB D DB Y1P Y1N
-xnet VDD VSS VINP VINN VREFP VREFN VCMI VCM VBCM P1 P1B P2 P2B P1A P1AB P2A P2AB CH CHB D DB
+xnet VDD VSS VINP VINN VREFP VREFN VCMI VCM VBCM P1 P1B P2 P2B P1A P1AB P2A P2AB CH CHB chi chib D DB
 + Y1P Y1N gp gn op on vcmc int1_network_probe
 xota VDD VSS gp gn op on vcmc VBP VBPC VBNC ota1
+xchr VDD VSS P2A CHB chi chib chop_retime
+CWchi chi VSS 6f
+CWchib chib VSS 6f
 .ends
 .include build/crossings/int1_network_probe.spice
 

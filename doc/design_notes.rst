@@ -271,19 +271,34 @@ The KLU solver, measured and not adopted
 Model
 -----
 
-The first integrator loses part of its state at each chopper swap
+The first integrator lost part of its state at each chopper swap
    Symptom: the first transistor replay at tt disagreed with the model by 8.2 % of VREF rms, with a
    slow drift of up to 146 mV. A fit of the transistor run's steps showed integration phases exactly
    as the model has them (0.2499 x - 0.2500 v, and the finite-gain loss of 1.1e-4 y1), and the
    whole error in the sampling phases: the charge state y1 - (sp - sn) lost 0.41 % of itself and
-   0.87 mV times the decision just integrated, with 0.06 mV of residue. Cause: CH toggles at the rise
-   of P1, so both choppers swap while the output chopper drags Y1P and Y1N across the OTA's swapped
-   outputs; the summing nodes move by up to 90 mV and some charge leaves them in that transient (its
-   path through the switches was not traced). Not
-   mended in the circuit: the loss acts as a leak of the first integrator (a gain of about 48 dB),
-   which is still over the OSR. The model carries it as its own equation, y1 <- (1 - lam) y1 - mu
-   v[n-1] + c in each sampling phase, measured by its chop_loss deck. A change of the chopper's clock
-   phase is the circuit's way out, and is not built.
+   0.87 mV times the decision just integrated. First step: the model carried the loss as its own
+   equation, y1 <- (1 - lam) y1 - mu v[n-1] + c in each sampling phase, and the replay agreed within
+   1.1 %. Cause, measured later on the chop_loss deck with CH, CHB, the summing nodes, OTA1's inputs and
+   outputs saved around the swaps (extracted, tt, fast mode): Cs2 joins y1 at P1's rise and OTA1 cannot
+   follow at once, so sp and sn differed by 40 to 80 mV and GN and GP by up to 70 mV just as CH and CHB
+   crossed, 0.9 ns after P1's rise. The input chopper then carried the charge on OTA1's input gates and
+   their wiring to the other side (about 0.1 pF times 70 mV, the size of the loss), with all four of
+   its switches briefly on. Almost the whole loss fell within that crossing; nothing was lost before
+   P1's rise. With the input chopper still, sp and sn touch only capacitors and lose nothing, whatever
+   the output chopper does. Fix: the input chopper has its own clocks, CHI and CHIB, from a new leaf,
+   ``chop_retime``: a static master-slave flip-flop clocked by P2A that takes the divider's state and
+   changes state at P2A's fall, the quiet end of the integration, while sp = sn, 2.0 to 3.7 ns before
+   the output chopper follows at P1's rise (``clock_gen`` bench, schematic, four corners). The loss
+   fell from +0.37 % to -0.008 to -0.079 % at the four corners (chop_loss deck, extracted, fast mode)
+   and the decision-dependent step from 0.89 to 0.02 mV. One attempt.
+
+The sampling-phase loss read inside the switching transient at the end of P1
+   Symptom: after the chopper mend, the fitted loss read -0.032 % at tt and -0.068 % at ff_cold on the
+   replay's stimulus, while the same runs read 2 ns before P2A's rise gave -0.008 %. Cause: the fit read
+   the charge state 0.5 ns before P2A rises, inside the transient that P1's fall starts 1.05 to 1.8 ns
+   earlier, where y1 and the summing nodes move for a moment without any change of charge. Fix: the fit
+   reads the state just before P1A falls, at the end of the sampling phase, and the replay saves P1A
+   for it; a test plants a 5 mV kick after P1A's fall that the fit must not see.
 
 A sampling-phase loss measured with the bench's decision
    Symptom: with lam and mu fitted from a deck whose decision came from the bench (through 1 kohm,
@@ -292,7 +307,9 @@ A sampling-phase loss measured with the bench's decision
    on when and how D changes within P1, which the bench's source does not copy. Fix: the chop_loss
    deck runs the whole modulator with its own input (-6 dBFS at fs/64) and the comparator's own
    decisions; lam = 3.8e-3 and mu = 0.90 mV (tt, fast mode, 0.05 mV of residue), and the replay
-   agrees within 1.06 %.
+   agrees within 1.06 %. Later the fit moved into the replay's own run, which is a running loop with
+   the comparator's decisions too, so the model needs no second whole-modulator run and the chop_loss
+   deck is gone.
 
 Replay missing its last cycle
    Symptom: the model stopped with "P2A does not fall after cycle 297". Cause: P2A falls a few ns after

@@ -59,7 +59,7 @@ set BUSW 0.5         ;# metal3 bus width; buses on a 1 um pitch
 set TAPW 0.26        ;# metal2 tap width
 
 # gate band: bottom to top; clocks lowest, far from the row
-set gnets {CH CHB P1A P1AB P2A P2AB P1 P1B P2 P2B D DB p1g p1gb p2gb DEN DENB DBEN DBENB VDD VSS}
+set gnets {CH CHB CHI CHIB P1A P1AB P2A P2AB P1 P1B P2 P2B D DB p1g p1gb p2gb DEN DENB DBEN DBENB VDD VSS}
 set i 0
 foreach n $gnets { dict set busy G $n [expr {1.0 + $i}]; incr i }
 set YROW [expr {1.0 + [llength $gnets] + 1.0}]
@@ -151,10 +151,10 @@ mos nfet_01v8 10 0.15 tn P1A VCMI
 mos pfet_01v8_lvt 4 0.35 VCMI P1AB tn
 tgate tp sp P2A P2AB 10 4     ;# top plate onto the summing node
 tgate tn sn P2A P2AB 10 4
-tgate sp GN CH CHB 4 4        ;# input chopper: CH high puts sp on the inverting input
-tgate sn GP CH CHB 4 4
-tgate sp GP CHB CH 4 4
-tgate sn GN CHB CH 4 4
+tgate sp GN CHI CHIB 4 4      ;# input chopper: CHI high puts sp on the inverting input
+tgate sn GP CHI CHIB 4 4
+tgate sp GP CHIB CHI 4 4
+tgate sn GN CHIB CHI 4 4
 
 # ---------------------------------------------------------------- group M: gating stages of the reference switches
 # (sizes of the reference_switches cell). Their buses pass under the array's bottom dummy row, which
@@ -460,7 +460,7 @@ dict for {k v} $ext {
 }
 
 # ---------------------------------------------------------------- ports, labelled on their buses
-set ports {VDD VSS VINP VINN VREFP VREFN VCMI VCM VBCM P1 P1B P2 P2B P1A P1AB P2A P2AB CH CHB D DB
+set ports {VDD VSS VINP VINN VREFP VREFN VCMI VCM VBCM P1 P1B P2 P2B P1A P1AB P2A P2AB CH CHB CHI CHIB D DB
     Y1P Y1N GP GN OP ON VCMC}
 set idx 0
 foreach p $ports {

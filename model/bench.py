@@ -111,14 +111,13 @@ def main():
     cmp = blocks.comparator_deck(folder, header, netlist)
     ota = {(which, speed): blocks.ota_deck(which, speed, folder, header, netlist)
            for speed in (0, 1) for which in ("ota1", "ota2")}
-    # the first integrator's sampling-phase loss, measured in the fast mode and used in both: at tt the
-    # slow mode's own deck gave a loss about a sixth smaller, so the slow mode's figures are a little
-    # pessimistic, and the slow deck's 2.5 minutes a corner are saved
-    fast_loss = params.hold_fit(*blocks.chop_loss_deck(1, folder, header, netlist), vdd, blocks.crossings)
     started = time.monotonic()
     rvalues, waves = blocks.replay_deck(folder, header, netlist)
     replay_seconds = time.monotonic() - started
     rec, period_fast = replay_samples(rvalues, waves, vdd)
+    # the first integrator's loss at each chopper swap, fitted from the replay's own sampling phases (so
+    # no second whole-modulator run), in the fast mode and used in both modes
+    fast_loss = params.hold_fit(rvalues, waves, vdd, blocks.crossings)
 
     # capacitors: the first integrator from the netlist that signoff gives (extracted), the second from
     # its schematic; the kit's MIM capacitance per area at the corner, from the OTA deck
@@ -185,6 +184,9 @@ def main():
     say("replay_wall_s", replay_seconds)
     say("replay_y1_rms_v", math.sqrt(float(np.mean(rec["y1"][first] ** 2))))
     say("replay_chop_toggles", toggles)
+    # the chopper-swap loss as a share of the state, signed: a gain would leak as much as a loss
+    say("chop_loss_pct", 100 * fast_loss["hold_leak"])
+    say("chop_loss_fit_phases", fast_loss["hold_phases"])
     say("model_chopped", 1 if chopped else 0)
     sys.stdout.flush()
 

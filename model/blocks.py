@@ -138,12 +138,6 @@ def replay_deck(folder, header, netlist):
     return transient_deck("model/decks/replay.sp", "replay", "replay.txt", 1, folder, header, netlist)
 
 
-def chop_loss_deck(speed, folder, header, netlist):
-    """The first integrator through its sampling phases, clocks running, at one speed."""
-    return transient_deck("model/decks/chop_loss.sp", f"chop_loss_speed{speed}", "chop_loss.txt", speed,
-                          folder, header, netlist)
-
-
 def crossings(time, wave, level, rising):
     """Times at which wave crosses level, rising or falling, by linear interpolation."""
     above = wave > level

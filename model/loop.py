@@ -14,13 +14,13 @@ Each integrator's charge balance on its summing node, with an OTA of finite gain
 "Finite gain" below) the fully settled output y*; settling in the phase then leaves an error, and the
 output clips at the OTA's measured swing.
 
-Sampling phase of the first integrator. CH toggles at each rise of P1, and while both choppers swap,
-the first integrator's state loses a share of itself and a step that follows the decision it has just
-integrated:
+Sampling phase of the first integrator. The input chopper swaps at the end of each integration phase
+and the output chopper at the next rise of P1; whatever of the first integrator's state is lost over
+the swap, as a share of itself and a step that follows the decision it has just integrated, is held as:
 
     y1 <- (1 - lam) y1 - mu v[n-1] + c
 
-(lam, mu and c from the model's chop_loss deck). The second integrator samples that y1.
+(lam, mu and c fitted from the sampling phases of the model's transistor replay). The second integrator samples that y1.
 
 Finite gain. With the OTA's summing node at -y / A (A the open-loop gain), conservation of charge on
 the summing node (Ci to the output, Cp to ground, Cs switched from its sampled input to the node) gives

@@ -200,22 +200,25 @@ def integrator(figs, cs, ci, t_int):
     return block
 
 
-HOLD_FIRST_CYCLE = 25   # the chop_loss deck's cycles from here on are fitted (bias and CMFB have settled)
+HOLD_FIRST_CYCLE = 25   # the replay's cycles from here on are fitted (bias and CMFB have settled)
 
 
 def hold_fit(values, waves, vdd, crossings):
-    """The first integrator's loss in each sampling phase, from the chop_loss deck.
+    """The first integrator's loss in each sampling phase, from the transistor replay's run.
 
     The charge state s = y1 - (sp - sn) is read at the end of each integration phase (P2A's fall) and at
-    the end of the next sampling phase (P2A's next rise); their difference is fitted, by least squares
-    over the cycles from HOLD_FIRST_CYCLE, as -lam s - mu v_prev + c, v_prev being the decision of the
-    integration phase before (D in its middle). The fit's rms residue is returned with it: the bench
-    prints it, and a loss that the equation does not hold shows in the replay's agreement.
+    the end of the next sampling phase, just before P1A falls: after that, the switches that end the
+    phase move y1 and the summing nodes for a moment, which is not a change of charge. The difference
+    of the two readings is fitted, by least squares over the cycles from HOLD_FIRST_CYCLE, as
+    -lam s - mu v_prev + c, v_prev being the decision of the integration phase before (D in its
+    middle). The fit's rms residue is returned with it: the bench prints it, and a loss that the
+    equation does not hold shows in the replay's agreement.
     """
     time = waves["time"]
     state = waves["y1"] - waves["sd"]
     rise = crossings(time, waves["p2a"], vdd / 2, True)
     fall = crossings(time, waves["p2a"], vdd / 2, False)
+    p1a_fall = crossings(time, waves["p1a"], vdd / 2, False)
     t0, period = values["t0_s"], values["tclk_s"]
     rows, losses = [], []
     for t_fall in fall:
@@ -226,14 +229,18 @@ def hold_fit(values, waves, vdd, crossings):
         later = rise[rise > t_fall]
         if len(earlier) == 0 or len(later) == 0:
             continue
+        ends = p1a_fall[(p1a_fall > t_fall) & (p1a_fall < later[0])]
+        if len(ends) != 1:
+            raise ParamError(f"hold fit: {len(ends)} falls of P1A between P2A's fall at {t_fall:.4g} s "
+                             "and its next rise, not one")
         t_mid = (earlier[-1] + t_fall) / 2
         v_prev = 1.0 if np.interp(t_mid, time, waves["d"]) > vdd / 2 else -1.0
         before = np.interp(t_fall - 0.1e-9, time, state)
-        after = np.interp(later[0] - 0.5e-9, time, state)
+        after = np.interp(ends[0] - 0.5e-9, time, state)
         rows.append([-before, -v_prev, 1.0])
         losses.append(after - before)
     if len(rows) < 20:
-        raise ParamError(f"chop_loss: {len(rows)} sampling phases to fit, fewer than 20")
+        raise ParamError(f"hold fit: {len(rows)} sampling phases to fit, fewer than 20")
     a = np.array(rows)
     b = np.array(losses)
     (lam, mu, c), *_ = np.linalg.lstsq(a, b, rcond=None)

@@ -3,7 +3,7 @@
 * (W = L = 15.6 um), one instance each, top plate (c0) on the high-impedance side. No wire loads here:
 * the drawn cell's extraction carries its own wiring.
 .subckt int1_network VDD VSS VINP VINN VREFP VREFN VCMI VCM VBCM P1 P1B P2 P2B P1A P1AB P2A P2AB
-+ CH CHB D DB Y1P Y1N GP GN OP ON VCMC
++ CH CHB CHI CHIB D DB Y1P Y1N GP GN OP ON VCMC
 
 * reference switches and matched P1 drivers
 xref VDD VSS P1 P2 D DB VREFP VREFN bp bn p1g p1gb p2g p2gb reference_switches WN=16 WP=64
@@ -38,8 +38,9 @@ xtrnp tn P1AB VCMI VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad='int((nf+1
 xtsp tp sp P2A P2AB VDD VSS tgate WN=10 WP=4
 xtsn tn sn P2A P2AB VDD VSS tgate WN=10 WP=4
 
-* input chopper: CH high puts sp on the inverting input
-xchin VDD VSS CH CHB sp sn GN GP chopper WN=4 WP=4
+* input chopper: CHI high puts sp on the inverting input. Its clocks change state at the fall of P2A, while the
+* summing nodes are equal; the output chopper's CH, CHB follow after the next rise of P1 (chop_retime)
+xchin VDD VSS CHI CHIB sp sn GN GP chopper WN=4 WP=4
 
 * CMFB; the output chopper and Ci1 are OTA1's whole load
 xcmfb VDD VSS P1 P1B P2 P2B OP ON VCM VBCM VCMC cmfb

@@ -90,27 +90,34 @@ def test_gain_fit_through_three_points():
 
 
 def hold_run(loss, seed, period=100e-9, t0=1e-6, vdd=1.8, cycles=60):
-    """A made-up chop_loss waveform: in each sampling phase the state s becomes loss(s, v_prev, rng),
+    """A made-up replay waveform: in each sampling phase the state s becomes loss(s, v_prev, rng),
     then the integration phase adds 0.25 (0.3 - v) with a random decision v."""
     rng = np.random.default_rng(seed)
-    time, state, d, p2a = [], [], [], []
+    time, state, d, p2a, p1a = [], [], [], [], []
     s, v_prev = 0.0, 1.0
     for k in range(cycles):
         start = t0 + k * period
         v = 1.0 if rng.random() < 0.5 else -1.0
         s_p1 = loss(s, v_prev, rng)
         s_p2 = s_p1 + 0.25 * (0.3 - v)
-        # P2A's edges take 0.4 ns; the state moves only while P2A is high, as the charge state does
-        for t, level, st, dv in ((start + 1e-9, 0.0, s_p1, v_prev), (start + 49.8e-9, 0.0, s_p1, v),
-                                 (start + 50.2e-9, vdd, s_p1, v), (start + 60e-9, vdd, s_p2, v),
-                                 (start + 98.8e-9, vdd, s_p2, v), (start + 99.2e-9, 0.0, s_p2, v)):
+        # P2A's and P1A's edges take 0.4 ns; the state moves only while P2A is high, as the charge state
+        # does, and in the sampling phase; P1A falls 2.6 ns before P2A rises, and a kick of 5 mV after
+        # P1A's fall, which is no change of charge, must not reach the fit
+        for t, level, la, st, dv in ((start + 1e-9, 0.0, vdd, s_p1, v_prev),
+                                     (start + 47e-9, 0.0, vdd, s_p1, v_prev),
+                                     (start + 47.4e-9, 0.0, 0.0, s_p1, v_prev),
+                                     (start + 48e-9, 0.0, 0.0, s_p1 + 5e-3, v_prev),
+                                     (start + 49.8e-9, 0.0, 0.0, s_p1, v),
+                                     (start + 50.2e-9, vdd, 0.0, s_p1, v), (start + 60e-9, vdd, 0.0, s_p2, v),
+                                     (start + 98.8e-9, vdd, 0.0, s_p2, v), (start + 99.2e-9, 0.0, 0.0, s_p2, v)):
             time.append(t)
             p2a.append(level)
+            p1a.append(la)
             state.append(st)
             d.append(vdd if dv > 0 else 0.0)
         s, v_prev = s_p2, v
     waves = {"time": np.array(time), "y1": np.array(state), "sd": np.zeros(len(time)), "d": np.array(d),
-             "p2a": np.array(p2a)}
+             "p2a": np.array(p2a), "p1a": np.array(p1a)}
     return {"t0_s": t0, "tclk_s": period}, waves, vdd
 
 

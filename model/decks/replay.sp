@@ -2,7 +2,9 @@
 * A -3 dBFS sine at fs/256 (one period over the 256 compared cycles) from cycle 1; 297 cycles: the supply
 * ramp and 40 cycles start the bias and both CMFB loops, y1 at the end of cycle 41 is the replay's start
 * and cycles 42 to 297 are compared. Only the nodes that the replay reads are saved: the input, y1, the
-* decision D, P1A and P2A (the sampling and integration instants) and CH (the chopping state).
+* decision D, P1A and P2A (the sampling and integration instants), CH (the chopping state) and the first
+* integrator's summing nodes, whose difference gives the charge state y1 - (sp - sn) through each
+* sampling phase, from which the model fits the loss at each chopper swap (params.hold_fit).
 
 .param amp = '10 ** (-3 / 20)'
 
@@ -17,6 +19,7 @@
 .csparam ncycle = {ncycle}
 
 .save v(vinp) v(vinn) v(xdut.d) v(xdut.y1p) v(xdut.y1n) v(xdut.p1a) v(xdut.p2a) v(xdut.ch)
++ v(xdut.xint1.xnet.sp) v(xdut.xint1.xnet.sn)
 
 .control
 set num_threads=1
@@ -29,7 +32,8 @@ let d = v(xdut.d)
 let p1a = v(xdut.p1a)
 let p2a = v(xdut.p2a)
 let ch = v(xdut.ch)
-wrdata replay.txt x y1 d p1a p2a ch
+let sd = v(xdut.xint1.xnet.sp) - v(xdut.xint1.xnet.sn)
+wrdata replay.txt x y1 d p1a p2a ch sd
 echo "t0_s = $&t0"
 echo "tclk_s = $&tclk"
 echo "ncycle = $&ncycle"
