@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := clock_gen tgate chopper bias ota1 ota2 cmfb reference_switches comparator
+LEAVES := clock_gen chop_retime tgate chopper bias ota1 ota2 cmfb reference_switches comparator
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
@@ -11,7 +11,7 @@ CORNER ?= tt
 DRAWN := ota1 int1_network
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlists layout sim check test clean crossings spectrum
+.PHONY: netlists layout sim check test clean crossings spectrum dout-capture
 
 netlists: $(NETLISTS) build/netlists/int1_network_lvs.spice
 
@@ -84,6 +84,20 @@ spectrum: netlists layout
 	signoff sim benches/spectrum.toml spectrum --corner tt --at speed=1 --out build/spectrum/run \
 	  > build/spectrum/sim.log 2>&1 || { tail -20 build/spectrum/sim.log; exit 1; }
 	python3 scripts/spectrum_report.py build/spectrum/run/spec/spectrum/tt_speed_1.0 | tee build/spectrum/report.txt
+
+# DOUT's capture, outside CI (a few minutes on one core): the first 80 cycles of the transistor spectrum's
+# stimulus, saving the DOUT load's internal nodes and every time point (benches/dout_capture.sp); the
+# run's log lists each cycle whose output changed in the half cycle after CLK's rise, the edge that does
+# not capture, and each captured bit that differs from the loop's decision; either fails the target
+dout-capture: netlists layout
+	@mkdir -p build/dout_capture
+	signoff sim benches/dout_capture.toml dout_capture --corner tt --at speed=1 --at tmax_ns=1 --at chgtol_fc=10 \
+	  --out build/dout_capture/run > build/dout_capture/sim.log 2>&1 || { tail -20 build/dout_capture/sim.log; exit 1; }
+	grep -E '^(cycle |changes_after_|bit_mismatches|undecided_cycles|time_points)' \
+	  build/dout_capture/run/spec/dout_capture/tt_speed_1.0_tmax_ns_1.0_chgtol_fc_10.0/run.log | tee build/dout_capture/report.txt
+	@awk '/^changes_after_rise = 0$$/ { a = 1 } /^bit_mismatches = 0$$/ { b = 1 } /^undecided_cycles = 0$$/ { c = 1 } \
+	  END { exit !(a && b && c) }' build/dout_capture/report.txt || \
+	  { echo "DOUT's capture failed: a change after CLK's rise, a wrong bit or an undecided cycle"; exit 1; }
 
 clean:
 	rm -rf build

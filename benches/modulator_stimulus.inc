@@ -28,8 +28,9 @@ ibias ibias 0 10u
 
 xdut vdd vss clk speed vinp vinn vrefp vrefn vcm vcmi ibias dout modulator
 
-* DOUT load: kit flip-flop clocked by CLK
-xff clk dout vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
+* DOUT load: a kit flip-flop that takes DOUT at CLK's falling edge, half a cycle from each change of
+* DOUT (which follows CLK's rise), reset input tied off
+xff clk dout vdd vss vss vdd vdd q sky130_fd_sc_hd__dfrtn_1
 
 .include spice/integrator1.spice
 .include spice/integrator2.spice
