@@ -83,7 +83,7 @@ rsnr sn innr 2.2k
 xcpr inpr 0 sky130_fd_pr__cap_mim_m3_1 W=26.08 L=26.08 MF=1 m=1
 xcnr innr 0 sky130_fd_pr__cap_mim_m3_1 W=26.08 L=26.08 MF=1 m=1
 
-* loads: D and DB four NAND2 inputs with wiring (60 fF), DOUT a dfxtp_1 D input with wiring (30 fF)
+* loads: D and DB four NAND2 inputs with wiring (60 fF), DOUT a kit flip-flop's D input with wiring (30 fF)
 xcd d 0 sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33 MF=1 m=1
 xcdb db 0 sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33 MF=1 m=1
 xcdout dout 0 sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1 m=1

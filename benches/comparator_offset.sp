@@ -3,8 +3,10 @@ comparator_offset: input offset of one mismatch sample from an up and a down dif
 * (10-90 % 0.65 ns rising, 0.50 ns falling, so linear ramps of 0.81 and 0.63 ns); strobe at each rise.
 * Each input from a source through 2.2 kohm with a 1.4 pF MIM cap to ground, OTA2's output in P1 as in
 * the comparator bench.
-* The differential input holds -20 mV for two cycles, ramps to +20 mV over 160 cycles (0.25 mV a cycle),
-* and back to -20 mV over 160 cycles: +-20 mV is over seven times the offset's sigma. The threshold of each ramp is the midpoint of the inputs at the
+* The differential input holds -20 mV for two cycles, ramps to +20 mV over 80 cycles (0.5 mV a cycle),
+* and back to -20 mV over 80 cycles: +-20 mV is over seven times the offset's sigma, and a step of 0.5 mV
+* reads each threshold to +-0.25 mV (0.14 mV rms), small against a sigma near 2.6 mV, in half the run
+* time of 0.25 mV steps. The threshold of each ramp is the midpoint of the inputs at the
 * last strobe before D flips and at the strobe that flips it; the offset is the mean of the two,
 * which cancels hysteresis and the lag of the input RC. Without a flip on each ramp, or with D not low
 * at the start, high at the top and low at the end, the run prints no offset.
@@ -16,7 +18,7 @@ comparator_offset: input offset of one mismatch sample from an up and a down dif
 .param trf = 0.63n
 .param vlo = -20m
 .param vhi = 20m
-.param nramp = 160
+.param nramp = 80
 
 xdut vdd 0 clk inp inn d db dout comparator
 
@@ -31,7 +33,7 @@ rsn sn inn 2.2k
 xcp inp 0 sky130_fd_pr__cap_mim_m3_1 W=26.08 L=26.08 MF=1 m=1
 xcn inn 0 sky130_fd_pr__cap_mim_m3_1 W=26.08 L=26.08 MF=1 m=1
 
-* loads: D and DB four NAND2 inputs with wiring (60 fF), DOUT a dfxtp_1 D input with wiring (30 fF)
+* loads: D and DB four NAND2 inputs with wiring (60 fF), DOUT a kit flip-flop's D input with wiring (30 fF)
 xcd d 0 sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33 MF=1 m=1
 xcdb db 0 sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33 MF=1 m=1
 xcdout dout 0 sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1 m=1

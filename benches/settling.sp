@@ -13,6 +13,8 @@ xint1 vdd 0 vinp vinn vrefp vrefn vcmi vcm vbcm vbp vbpc vbnc
 + v(xint1.xnet.p1g) v(xint1.xnet.p1gb) v(xint1.xnet.xref_den) v(xint1.xnet.xref_denb)
 + v(xint1.xnet.xref_dben) v(xint1.xnet.xref_dbenb) v(xint1.xnet.sp) v(xint1.xnet.sn)
 
+.include benches/transient_options.inc
+
 .control
 set num_threads=1
 
@@ -21,7 +23,36 @@ set num_threads=1
 foreach start 1 0
   alterparam d22 = $start
   reset
-  tran 0.05n $&tstop uic
+  * 50 ps steps only where the bench reads: from 20 ns before cycle 23 (P2A's high time, the sampling
+  * error and the non-overlap of cycles 23 and 24) to 50 ns into P2 of cycle 24 (the 38 ns reading and
+  * the summing nodes), and from 240 ns into that P2 to the end (the drift and final readings at 250 and
+  * 290 ns). Elsewhere nostepsizelimit bounds the step by (tstop - tout) / 50, about 9 ns in the fast
+  * mode, and the truncation error bounds it further. A stop pauses the run at each change, TRANinit
+  * takes the new bound on resume, and output starts at tout. delete all clears the stop just met (and
+  * the .save entry, which the running output keeps and the next reset restores).
+  let tout = tm - tclk - 20n
+  let tcoarse = tm + 0.5 * tclk + 50n
+  let tfine = tm + 0.5 * tclk + 240n
+  set nostepsizelimit
+  stop when time > $&tout
+  tran 0.05n $&tstop $&tout uic
+  unset nostepsizelimit
+  delete all
+  stop when time > $&tcoarse
+  resume
+  set nostepsizelimit
+  delete all
+  stop when time > $&tfine
+  resume
+  unset nostepsizelimit
+  delete all
+  resume
+  let tshort = tstop - time[length(time) - 1]
+  echo "run ended short of tstop by $&tshort s"
+  if tshort > 1n
+    echo "settling bench: the transient ended $&tshort s before its end: no figures"
+    quit 1
+  end
   let half = vsupply / 2
   let y1 = v(y1p) - v(y1n)
   let tfrom = tm + tclk / 4

@@ -108,7 +108,7 @@ def ota_deck(which, speed, folder, header, netlist):
 
 
 COMPARATOR_RAMP = {".param vlo = -20m": ".param vlo = -10m", ".param vhi = 20m": ".param vhi = 10m",
-                   ".param nramp = 160": ".param nramp = 40"}
+                   ".param nramp = 80": ".param nramp = 40"}
 
 
 def comparator_deck(folder, header, netlist):
