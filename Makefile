@@ -94,7 +94,7 @@ dout-capture: netlists layout
 	signoff sim benches/dout_capture.toml dout_capture --corner tt --at speed=1 --at tmax_ns=1 --at chgtol_fc=10 \
 	  --out build/dout_capture/run > build/dout_capture/sim.log 2>&1 || { tail -20 build/dout_capture/sim.log; exit 1; }
 	grep -E '^(cycle |changes_after_|bit_mismatches|undecided_cycles|time_points)' \
-	  build/dout_capture/run/spec/dout_capture/tt_speed_1.0_tmax_ns_1.0_chgtol_fc_10.0/run.log | tee build/dout_capture/report.txt
+	  build/dout_capture/run/spec/dout_capture/tt_chgtol_fc_10.0_speed_1.0_tmax_ns_1.0/run.log | tee build/dout_capture/report.txt
 	@awk '/^changes_after_rise = 0$$/ { a = 1 } /^bit_mismatches = 0$$/ { b = 1 } /^undecided_cycles = 0$$/ { c = 1 } \
 	  END { exit !(a && b && c) }' build/dout_capture/report.txt || \
 	  { echo "DOUT's capture failed: a change after CLK's rise, a wrong bit or an undecided cycle"; exit 1; }

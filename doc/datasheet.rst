@@ -35,8 +35,8 @@ VREFP, VREFN in        1.4, 0.4 V from sources of 20 ohm; VREF = 1 V
 VCM          in        0.9 V      output common mode of both integrators
 VCMI         in        0.45 V     OTA input common mode and top-plate reset level
 IBIAS        in        10 uA      sunk from the bias block's pMOS diode to VDD (counted in supply power)
-DOUT         out       0/VDD      the bitstream; changes just after P1 rises, so a flip-flop clocked by CLK
-                                  takes it (the benches load it with sky130_fd_sc_hd__dfxtp_1)
+DOUT         out       0/VDD      the bitstream; changes a few ns after CLK's rise, so take it at CLK's
+                                  falling edge (the benches load it with sky130_fd_sc_hd__dfrtn_1)
 ============ ========= ========== ==========================================================================
 
 Operating conditions: 1.71 to 1.89 V, -40 to 85 C. Every figure below holds at the four corners of
@@ -112,10 +112,11 @@ noise times the chopping sign, OTA2's noise, the comparator's offset, the capaci
 the kit's MIM matching drawn once, and the first integrator's loss at each chopper swap.
 
 That last one was found by the replay: the first version of the model, without it, disagreed by 8 %.
-At each swap the first integrator loses about 0.4 % of its state and about 0.6 to 0.9 mV that follows
-the last decision (design notes, "The first integrator loses part of its state at each chopper swap").
-It acts as a leak of about 48 dB, over the OSR, and costs little SNDR; the model's chop_loss deck
-measures it at each corner in the fast mode, and the slow mode uses the same figure.
+At each swap the first integrator lost about 0.4 % of its state and about 0.6 to 0.9 mV that follows
+the last decision. The circuit now swaps the input chopper at the end of each integration phase,
+before the output chopper (``chop_retime``; design notes, "The first integrator lost part of its state
+at each chopper swap"), and the loss that the model fits from the replay's own sampling phases is the
+row chop_swap_loss, at most 0.1 % either way at every corner.
 
 Transistor spectrum
 -------------------
@@ -145,10 +146,13 @@ are outside the loop, so nothing shapes them, and they make a flat floor near -5
 each of them the flip-flop's output changed at the falling edge of CLK, half a cycle early (17 of its
 4,111 transitions; every other one falls within 5 % of a cycle after the rising edge). So the IP's
 loop meets the model, but a DOUT capture that the bench's flip-flop takes on the wrong clock edge
-spoils the recorded stream now and then. A rerun of the first 80 cycles showed two of them: CLK fell
-cleanly in about 1 ns, DOUT had held the new decision for 40 ns, and the flip-flop's output followed
-DOUT within 0.4 ns of the fall. Why the kit's cell does so is not found, and the item stands open in
-``signoff/pending``; the 2nd harmonic that the code
+spoils the recorded stream now and then. A rerun of the first 80 cycles showed two of them. The cause
+is the solver's step (design notes): both of the cell's internal clock inverters switched within one
+step, which ngspice's step control, blind to nodes of a few fC, let grow to 1 ns; with a finer charge
+floor or a 20 ps step the same 80 cycles show none. DOUT is now taken at CLK's falling edge (below),
+and the 80-cycle rerun (``make dout-capture``) shows no early change and no wrong bit. The spectrum
+itself is to be rerun with the new capture in the 2-1 cascade mode (``signoff/pending``); the 2nd
+harmonic that the code
 names is the noise of that floor inside the 2nd harmonic's lobe. The 3rd harmonic lies beyond the
 band (bin 39). The transistor run's y1 peak, 0.87 V, is over the model's 0.80 V.
 
@@ -170,11 +174,10 @@ GDS that ``make layout`` writes.
 Limits of this version
 ----------------------
 
-- The bitstream that a flip-flop clocked by CLK takes from DOUT held 20 wrong bits in 8,192 cycles of
-  the transistor spectrum run: the flip-flop changed state at CLK's falling edge (above). Until that
-  is understood, take DOUT with care; the loop's own decisions are sound.
-- The first integrator loses part of its state at each chopper swap (above). A chopper clock that
-  changes state away from the output swap is the circuit's way out, and is not built.
+- Take DOUT at CLK's falling edge (DOUT's timing, above). The transistor spectrum with that capture
+  is not yet rerun.
+- In a whole-modulator simulation, ngspice's default step control can let a kit flip-flop's latch
+  change state within one long step (design notes); a bit so lost shows in ``dout_errors``.
 - The comparator's isolation switches cut its kick on y2 by only about 10 % (review finding R3-1);
   decisions, decision time and offset hold.
 - A whole-modulator transistor run takes over DR-8's 10 minutes on one core at ff_cold with all cores

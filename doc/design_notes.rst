@@ -268,6 +268,21 @@ The KLU solver, measured and not adopted
    Not adopted in this version: a new solver changes every whole-modulator trajectory (the loop is
    chaotic, so the bitstream parts after some cycles) and every figure would need its run again.
 
+The capture target read a run folder of the wrong name
+   Symptom: ``make dout-capture`` failed with no report although its run showed no early capture.
+   Cause: signoff names a run's folder by its conditions in alphabetical order
+   (``tt_chgtol_fc_10.0_speed_1.0_tmax_ns_1.0``), not in the order given on the command line. Fix: the
+   target reads that folder.
+
+The model bench not split in two
+   The replay (about 6 to 17 minutes a corner) and the block decks with the SNDR runs (about a minute)
+   were to be two benches, ``model`` and ``replay``, so that a planted fault on an SNDR row reruns
+   only the short one. The locked row model_agreement reads its figure as ``model.int1_rms_pct``, and
+   the locked SNDR rows read ``model.sndr_22k_db`` and ``model.sndr_44k_db``, so all of them must come
+   from the bench named ``model``; a bench named ``replay`` could not feed the locked row. The replay
+   stays in ``model``, and the fault on the SNDR rows (``bias_tail_diode_whole_tail``) reruns it at
+   four corners. A split needs the locked figure renamed.
+
 Model
 -----
 
@@ -341,12 +356,67 @@ A planted fault that only stopped the model
 
 Recorded bitstream with bits from the wrong clock edge
    Symptom: ``make spectrum`` gave 37.6 dB SNDR on transistors against the model's 83.8 dB, with a flat
-   floor near -50 dBFS a bin. Cause, as far as found: the loop is sound (its decisions, read as the
-   sign of y2 at each strobe, give 84.3 dB), but the kit's flip-flop that takes DOUT changed state at
-   the falling edge of CLK 17 times in 8,192 cycles, so 20 recorded bits are not the loop's. A rerun of
-   the first 80 cycles (``signoff sim`` at tt of a copy of the spectrum deck that stops there and
-   saves CLK, DOUT and Q; the trajectory is the same) showed two of them (cycles 33 and 73): CLK fell
-   cleanly in about 1 ns, DOUT had held the new decision for 40 ns, and Q followed DOUT within 0.4 ns
-   of the fall. Why the kit's cell lets DOUT through on that edge is not found; the item stands in
-   ``signoff/pending``.
+   floor near -50 dBFS a bin: the loop is sound (its decisions, read as the sign of y2 at each strobe,
+   give 84.3 dB), but the kit's rising-edge flip-flop that took DOUT changed state at the falling edge
+   of CLK 17 times in 8,192 cycles. The 80-cycle capture deck (``make dout-capture``, tt, fast mode,
+   first integrator extracted) shows it in cycles 34 and 74 (counted from 1). Cause: the solver's
+   steps, not the cell. Across those two falls ngspice stepped 0.3, 0.67 and 1.0 ns, so both of the
+   cell's internal clock inverters switched inside one step, and in the next the master took DOUT's new
+   value while the slave was still open. In the cell as it really behaves, the slave's clock falls 230
+   to 270 ps after CLK's 50 % point and the master changes 58 to 99 ps after that. The step control
+   missed it because the cell's nodes hold a few fC, under ngspice's default charge floor of 10 fC
+   (``chgtol``), so nothing in the cell shortens the step. With ``chgtol=1e-16`` (15,409 to 30,717
+   time points) or a 20 ps step limit (409,740 points, 1,655 s) the same 80 cycles show no change at
+   the fall. Fix: DOUT is taken at CLK's falling edge, where it has been stable for about 40 ns (the
+   architecture, "Timing of the outputs"), by the kit's falling-edge flip-flop
+   ``sky130_fd_sc_hd__dfrtn_1`` with its reset tied off; the 80-cycle deck then shows no change after
+   CLK's rise and no captured bit that differs from the decision.
 
+A kit latch flipped by itself inside one long step
+   Symptom: with the falling-edge flip-flop, the ff_cold slow-mode bitstream run, before the chopper
+   mend, lost one bit (cycle 53, ``dout_errors`` 1). Cause: 0.35 ns after CLK's rise in cycle 54,
+   within one step of 284 ps, the flip-flop's slave latch went from 1.89 V to 0.11 V while its D,
+   DOUT and master stayed at 1.89 V; nothing in the circuit drives it there, and with
+   ``chgtol=1e-16`` the slave moves by at most 62 mV at a rising edge over the same 55 cycles. The same
+   solver limit as above. Not mended: a charge floor of 1e-16 in every whole-modulator deck cost 1.9
+   times the run time at tt in the fast mode (757 s against 392 s) and, as a change of the numerics,
+   would part every bitstream from today's (see the next note). After the chopper mend the CI run of
+   47af151 counted 1 and 2 wrong bits at tt (slow, fast mode) and 3 and 2 at ff_cold, none at ss_cold
+   and ss_hot; at tt in the fast mode the load's output went to the new bit at the capture edge and
+   back 0.55 ns later, and in the run's last cycle it did not follow DOUT at all. Attempts, each
+   recorded: (1) the falling-edge capture itself (0 at tt in the fast mode before the mend);
+   (2) ``chgtol=1e-16`` (removes the events, at 1.9 times the run time); (3) CLK written as a repeated
+   piecewise-linear wave with a breakpoint every 0.1 ns over each edge and the 1 ns after it, which
+   holds the step there to 0.1 ns: 0 wrong bits at tt and ff_cold in the fast mode, with 103,005 time
+   points against 54,742, but in the slow mode ngspice's repeat of the wave put a one-point glitch to
+   1.05 V into CLK once per run, which the bench's edge check refused. Left open in
+   ``signoff/pending`` with the best figure; a bench clock whose fine steps come without a repeated
+   PWL (for example a pulse source per edge) is the next attempt.
+
+Whole-modulator runs: no solver change met the stated tolerances
+   The baseline, the bitstream deck at tt in the fast mode (first integrator extracted, Sparse 1.3,
+   ``tran 1n``), took 407 s for 64,764 time points (54,465 accepted, 10,299 rejected, 268,930
+   iterations); loading the matrix took 66 % of it, factoring 20 % and solving 8 %, and 22.8 us of the
+   27 us run ran at the 1 ns step limit. Trials against it, with the tolerances of the same bits over
+   cycles 45 to 300 and y1 within 0.2 mV at each strobe: KLU (371 s) parted the bits from cycle 204
+   and moved y1 by 0.28 mV before; KLU with a 4 ns step limit (267 s; 918 to 551 s at ff_cold in the
+   slow mode) parted from cycle 204 and moved y1 by 0.96 mV; KLU with bypass (278 s) parted from cycle
+   95. A tighter reltol of 1e-4 (1,145 s) parted from cycle 93 and was already 1.4 mV from the baseline
+   by cycle 82. Cause: the loop amplifies any difference in the numerics (y2 drifts apart by 0.07 to
+   0.5 mV a cycle until a decision flips), and the stock run is itself no closer than about 1 mV to a
+   more accurate one, so bit-for-bit agreement measures identical arithmetic, not accuracy. Not
+   adopted: every change; the whole-modulator decks keep Sparse 1.3 and ``tran 1n``. A statistical
+   criterion (the mean, the model's agreement) would be needed to admit one. The bitstream mean was
+   0.29688 in every one of these runs.
+
+The settling bench's 50 ps step from start to end
+   Symptom: the bench took 451 s a run at tt (68,460 time points a transient), almost all of it in the
+   22-cycle warm-up at a 50 ps step. Fix: ``set nostepsizelimit`` with a start time bounds the step by a
+   fiftieth of the output span, and ``stop when time > T`` with ``resume`` switches the bound during
+   the run, because the solver reads it again at each resume; the bench takes 50 ps steps only from
+   20 ns before cycle 23 to 50 ns into the measured integration phase and from 240 ns into it to the
+   end, and KLU (whose figures were identical to every printed digit). Against the 50 ps run at tt in
+   the fast mode: error from y1 near 0 V 0.0059871 % against 0.0059070 %, from -0.5 V 0.0002106 %
+   against 0.0002108 %, the drift and the non-overlap the same, the summing nodes' extremes within
+   0.19 mV and y1 at the start within 0.13 mV; 84 s a run. The run first failed its own end check,
+   ending 1.8 ps short of its end time; the check now allows 1 ns.

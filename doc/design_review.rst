@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the specification and the
 plan. Findings DR-1 to DR-8 came from that first round. A second reading of the plan and the
-specification gave cases R2-1 to R2-3, and a review of the first circuit gave R3-1 to R3-6. Each finding is listed with the bench and figure that show it
-handled, and its state. Figures name the run that made them in the README's results table.
+specification gave cases R2-1 to R2-3, a review of the first circuit gave R3-1 to R3-6, and a review
+of the signed-off modulator gave R4-1 to R4-5. Each finding is listed with the bench and figure that
+show it handled, and its state. Figures name the run that made them in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +164,57 @@ handled, and its state. Figures name the run that made them in the README's resu
        comparator, offset and switch benches use the tt edges as linear ramps (0.81 ns rising,
        0.63 ns falling, 1.27 ns for CH); clock_gen's own CLK keeps an external 1 ns edge.
      - ``clock_gen``: ``edge_p_max_ns``, ``edge_ch_max_ns``; the block rows still met. Fixed.
+   * - R4-1
+     - DOUT as a user captures it was not trustworthy: in the 8,192-cycle transistor spectrum the kit's
+       rising-edge flip-flop on DOUT changed state at CLK's falling edge 17 times, so the recorded
+       stream read 37.6 dB against 84.3 dB from the same run's decisions.
+     - serious
+     - The cause is the solver's step, not the cell (design notes): the cell's internal nodes hold
+       less charge than ngspice's step control watches. DOUT is now taken at CLK's falling edge, half a
+       cycle from either change, as the architecture's "Timing of the outputs" says, by the kit's
+       falling-edge flip-flop. Every bitstream run prints ``dout_errors`` (captured bit against the
+       decision D in P2 of the same cycle, every cycle of the run) and DOUT's earliest and latest change
+       after CLK's rise with the capture margins; ``make dout-capture`` reruns the 80 cycles that showed
+       two early captures.
+     - ``bitstream``: row ``dout_errors`` (0, both modes, every corner), ``dout_change_earliest_ns``,
+       ``dout_change_latest_ns``, ``capture_setup_ns``, ``capture_hold_ns``; ``make dout-capture``:
+       no change after CLK's rise, no wrong bit. The 8,192-cycle spectrum is rerun in the cascade mode
+       once the canceller exists (``signoff/pending``).
+   * - R4-2
+     - The first integrator lost about 0.4 % of its state and 0.6 to 0.9 mV that follows the last
+       decision at each chopper swap; the 2-1 cascade needs the loss near 0.1 %.
+     - serious
+     - Measured: the input chopper changed state 0.9 ns after P1's rise, while Cs2's kick held the
+       summing nodes 40 to 80 mV apart, and carried the charge of OTA1's input gates across. The input
+       chopper now has its own clocks from ``chop_retime``, retimed to P2A's fall, so it swaps while the
+       summing nodes are equal, 2.0 to 3.7 ns before the output chopper (design notes). The model fits
+       the loss from its replay's sampling phases.
+     - ``model``: row ``chop_swap_loss`` (fitted loss within +-0.1 % at every corner),
+       ``chop_loss_pct``; ``clock_gen``: ``chi_lead_ns``, ``chi_done_before_p1_ns``. Fixed.
+   * - R4-3
+     - ``.ci/run`` took 65 minutes and 324 CPU minutes, with no room for the cascade's runs; the
+       model ran a second whole-modulator run (``chop_loss``), its planted fault reran the model at four
+       corners, and the settling bench ran at a 50 ps step from start to end.
+     - serious
+     - The chopper-swap fit comes from the replay's run, so the model has one whole-modulator run;
+       the settling bench takes 50 ps steps only where it reads, with KLU; the comparator offset ramp
+       takes 0.5 mV a cycle; ``int1_decision_swapped`` is aimed at the single tt run of
+       ``bitstream_mean_typical``. Solver changes for the whole-modulator runs were measured and none
+       met the stated tolerances (design notes). The split of the model into a short ``model`` bench
+       and a ``replay`` bench is not made: the locked row ``model_agreement`` reads
+       ``model.int1_rms_pct``, so the replay must stay in the bench named ``model``, and the planted
+       fault on the SNDR rows reruns the replay at four corners.
+     - The CI run's times in the README; ``ci_time``, ``bitstream_run_time`` and ``replay_run_time``
+       in ``signoff/pending`` with their figures. Open.
+   * - R4-4
+     - ``int1_network`` leaves about a third of its area empty between the capacitor array and the
+       switch row.
+     - minor
+     - Compacting waits for the next drawn cells.
+     - ``signoff/integrator1.toml``: ``int1_network.area_um2``; ``int1_network_area`` in
+       ``signoff/pending``. Listed.
+   * - R4-5
+     - The comparator's isolation switches cut the kick on y2 by only about 10 %.
+     - minor
+     - Left as it is; a preamplifier or neutralisation would cut more.
+     - ``comparator``: ``kickback_mv``; ``comparator_kickback`` in ``signoff/pending``. Listed.

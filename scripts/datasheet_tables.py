@@ -4,7 +4,8 @@ Usage: python3 scripts/datasheet_tables.py RUN_FOLDER COMMIT > doc/datasheet_tab
 RUN_FOLDER is signoff's folder of that run (build/signoff/modulator); COMMIT names the commit that the
 run checked. The first table holds every row of the specification and the project's own rows at every
 corner, slow mode then fast mode where a row holds in both, from spec/values.csv. The second holds the
-model's fitted parameters at each corner, from each model run's command.log. Each table says where its
+model's fitted parameters at each corner, from each model run's command.log. The third holds DOUT's
+timing against CLK in each bitstream run, from its post script's log. Each table says where its
 figures come from.
 """
 
@@ -51,6 +52,12 @@ MODEL_PARAMETERS = [
     ("y1_peak_44k_v", "y1 peak at -3 dBFS, fast mode (V, differential)"),
     ("y2_peak_44k_v", "y2 peak at -3 dBFS, fast mode (V, differential)"),
 ]
+
+
+# DOUT's change after CLK's rise, and the margins of its capture at CLK's falling edge: from DOUT's
+# latest change to the edge, and from the edge to DOUT's next earliest change
+DOUT_TIMING = ["dout_change_earliest_ns", "dout_change_latest_ns", "capture_setup_ns", "capture_hold_ns",
+               "dout_errors"]
 
 
 def fmt(value):
@@ -130,6 +137,20 @@ def main(folder, commit):
     for key, words in MODEL_PARAMETERS:
         rows.append([words] + [fmt(model[c][key]) if c in model and key in model[c] else "" for c in CORNERS])
     print(rst_table(["Model parameter or figure"] + CORNERS, rows))
+    print()
+    # DOUT's timing against CLK: each bitstream run's post script (benches/bitstream_mean.py)
+    rows = []
+    for corner in CORNERS:
+        for speed in (0, 1):
+            path = os.path.join(folder, "spec", "bitstream", f"{corner}_speed_{speed}", "post.log")
+            if not os.path.exists(path):
+                raise SystemExit(f"no bitstream run's post.log at {path}")
+            with open(path) as handle:
+                figs = {key: float(value) for key, value in
+                        re.findall(r"^(\w+) = ([-+0-9.eE]+)$", handle.read(), re.MULTILINE)}
+            rows.append([corner, ["slow", "fast"][speed]] + [fmt(figs[key]) for key in DOUT_TIMING])
+    print(rst_table(["Corner", "Mode", "DOUT earliest (ns)", "DOUT latest (ns)", "Setup (ns)", "Hold (ns)",
+                     "Wrong bits"], rows))
 
 
 if __name__ == "__main__":

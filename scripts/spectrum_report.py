@@ -1,7 +1,8 @@
 """SNDR of the transistor spectrum run (make spectrum): its bitstream through the SNDR code.
 
 Reads the spectrum bench's run folder (run.log and spectrum.txt), samples the flip-flop output once a
-cycle as the bitstream bench does (three quarters into each cycle: the decision of the cycle before),
+cycle as the bitstream bench does (three quarters into each cycle, after the falling-edge capture: the
+decision of the same cycle),
 writes the record in the bitstream file format (bitstream.txt beside the waveforms), and prints SNDR,
 the signal level, the largest harmonic in the band and the peaks of y1 and y2 over the record.
 

@@ -6,13 +6,16 @@ transistor level. A static SPEED pin selects a 22.05 kHz band at OSR 128 from a 
 44.1 kHz band at OSR 128 from 11.2896 MHz, and doubles every OTA current in the fast mode. Both
 integrators use a class A/AB push-pull current-mirror OTA (pMOS input pair, mirror ratio n = 1.6,
 cascoded outputs) with switched-capacitor common-mode feedback on split-off pull-down slices. The
-first OTA is chopped at fs/2 to move its flicker noise out of the audio band.
+first OTA is chopped at fs/2 to move its flicker noise out of the audio band; its input chopper swaps
+at the end of each integration phase, before the output chopper, so the swap costs the integrator no
+charge.
 
 ```
  VINP/VINN -> [integrator1: Cs1 2p, Ci1 8p, chopped OTA1, CMFB] -y1-> [integrator2: Cs2 1p, Cr2 0.5p, Ci2 2p, OTA2, CMFB] -y2-> [comparator] -> DOUT
                   ^ reference switches                                 ^ reference switches                                     | D, DB
                   +----------------------------------------------------+---------------------------------------------------------+
  CLK -> [clock_gen] -> P1 P2 P1A P2A CH and complements          IBIAS, SPEED -> [bias] -> OTA, cascode and CMFB bias voltages
+ P2A, CHB -> [chop_retime, in integrator1] -> CHI, CHIB (input chopper)
 ```
 
 The loop is y1 += 0.25 (x - v), y2 += 0.5 y1 - 0.25 v, v = sign(y2), with x and v in units of
@@ -21,12 +24,19 @@ VREF = VREFP - VREFN = 1 V; full scale is 2 V peak-to-peak differential.
 ## Results
 
 All figures below come from one run: `signoff run` on `signoff/integrator1.toml` and
-`signoff/modulator.toml` in the CI run (`bash .ci/run` on a clean clone with an empty HOME) of commit
-9dd7ff8 on 2026-12-23, unless a line names another run. Corners are those of the locked limits: tt
-(1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Where a row
-holds in both modes, a cell gives the slow mode (5.6448 MHz) then the fast mode (11.2896 MHz).
-`doc/datasheet.rst` holds the same figures for a user of the IP, with every row and the model's
-parameters at every corner.
+`signoff/modulator.toml` in the CI run (`bash .ci/run` on a clean clone with an empty HOME, a copy of
+the shared documents beside it) of commit 47af151 on 2026-12-23, unless a line names another run.
+Corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
+85 C) and ff_cold (1.89 V, -40 C). Where a row holds in both modes, a cell gives the slow mode
+(5.6448 MHz) then the fast mode (11.2896 MHz). `doc/datasheet.rst` holds the same figures for a user
+of the IP, with every row, the model's parameters and DOUT's timing at every corner.
+
+In that run `integrator1` ended in SIGNOFF PASS. In `modulator` every row of the specification was met
+at every corner, the stretch rows too; the one row that failed is the project's own `dout_errors`
+(below), whose row commit 47af151 had not yet listed, so that run's modulator verdict was SIGNOFF FAIL
+and its `.ci/run` failed. The next commit lists it in `signoff/pending` with its best figure and
+three recorded attempts, and changes only documents, the pending list, the datasheet's table writer
+and the outside-CI capture target; it was not run through CI again.
 
 The first integrator is drawn: `layout/ota1.tcl` and `layout/int1_network.tcl` draw its two cells,
 and every whole-modulator, settling and OTA1 loop run simulates their C-only extractions, with the
@@ -36,34 +46,28 @@ other blocks on their schematics. "Extracted" below means exactly that.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
-| bitstream_mean_typical: mean of the bitstream, +0.3 FS DC, fast mode | 0.275 to 0.325 | 0.2891 | | | | extracted |
-| bitstream_mean, both modes | 0.275 to 0.325 | 0.2969 / 0.2891 | 0.2969 / 0.3047 | 0.2969 / 0.2969 | 0.2969 / 0.2891 | extracted |
-| int1_settling: error at 38 ns, largest step from y1 near 0 V and near -0.5 V, worse of the two, fast mode (%) | at most 0.1 | 0.0059 | 0.0035 | 0.0082 | 0.0057 | extracted |
+| bitstream_mean_typical: mean of the bitstream, +0.3 FS DC, fast mode | 0.275 to 0.325 | 0.3125 | | | | extracted |
+| bitstream_mean, both modes | 0.275 to 0.325 | 0.3047 / 0.3125 | 0.2969 / 0.3047 | 0.2969 / 0.2969 | 0.3047 / 0.3125 | extracted |
+| int1_settling: error at 38 ns, largest step from y1 near 0 V and near -0.5 V, worse of the two, fast mode (%) | at most 0.1 | 0.0062 | 0.0027 | 0.0083 | 0.0055 | extracted |
 | ota1_pm_integration (deg) | at least 55 | 82.0 / 82.8 | 82.1 / 82.7 | 83.2 / 84.7 | 80.7 / 81.0 | extracted |
 | ota1_pm_sampling (deg) | at least 55 | 76.2 / 76.1 | 78.0 / 77.7 | 77.7 / 78.4 | 74.8 / 74.1 | extracted |
 | ota1_cm_pm (deg) | at least 45 | 91.1 / 91.4 | 91.3 / 91.6 | 91.4 / 92.1 | 91.2 / 91.0 | extracted |
-| ota2_pm_integration (deg) | at least 55 | 88.0 / 89.6 | 90.3 / 93.3 | 89.7 / 92.1 | 86.7 / 87.7 | schematic |
-| ota2_pm_sampling (deg) | at least 55 | 76.8 / 76.4 | 77.5 / 76.8 | 77.8 / 77.5 | 75.4 / 74.8 | schematic |
+| ota2_pm_integration (deg) | at least 55 | 88.0 / 89.6 | 90.3 / 93.3 | 89.7 / 92.1 | 86.7 / 87.8 | schematic |
+| ota2_pm_sampling (deg) | at least 55 | 76.8 / 76.4 | 77.5 / 76.8 | 77.8 / 77.6 | 75.4 / 74.8 | schematic |
 | ota2_cm_pm (deg) | at least 45 | 90.0 / 90.0 | 90.5 / 90.4 | 90.0 / 90.1 | 90.2 / 90.1 | schematic |
 | power_fast: supply power, fast mode, references excluded (mW) | at most 3.6 | 1.91 | | | | extracted |
-| sndr_22k: -3 dBFS at 1.419 kHz, 22.05 kHz band, slow mode (dB) | at least 80 | 84.1 | 84.4 | 84.6 | 84.2 | model |
-| sndr_44k: -3 dBFS at 1.419 kHz, 44.1 kHz band, fast mode (dB) | at least 72 | 85.1 | 84.5 | 84.6 | 83.6 | model |
-| model_agreement: y1, model against the transistor replay, rms over 256 cycles (% of VREF) | at most 2 | 1.11 | 0.46 | 0.61 | 1.75 | model, extracted |
-| dynamic_range_22k, stretch (dB) | at least 88 | 89.4 | 90.6 | 90.2 | 90.2 | model |
-| comparator_offset_sigma, stretch, 30 samples (mV) | at most 10 | 2.61 | | | | schematic, mismatch |
-
-Both configurations end in SIGNOFF PASS in that run: every row of the specification and every one of
-the project's rows is met at every corner, the stretch rows too, and the three planted faults are
-caught. `signoff/pending` still lists four items of the project's own: the whole-modulator run times
-against DR-8 (the bitstream and the model's replay), the CI time, and the flip-flop on DOUT that
-sometimes changes state at CLK's falling edge (below).
+| sndr_22k: -3 dBFS at 1.419 kHz, 22.05 kHz band, slow mode (dB) | at least 80 | 84.3 | 84.6 | 85.1 | 84.4 | model |
+| sndr_44k: -3 dBFS at 1.419 kHz, 44.1 kHz band, fast mode (dB) | at least 72 | 85.0 | 84.7 | 84.1 | 84.3 | model |
+| model_agreement: y1, model against the transistor replay, rms over 256 cycles (% of VREF) | at most 2 | 0.87 | 0.65 | 0.54 | 1.29 | model, extracted |
+| dynamic_range_22k, stretch (dB) | at least 88 | 90.2 | 90.4 | 88.8 | 90.4 | model |
+| comparator_offset_sigma, stretch, 30 samples (mV) | at most 10 | 2.62 | | | | schematic, mismatch |
 
 ### The drawn cells (`signoff/integrator1.toml`, kind analog): SIGNOFF PASS
 
 | Cell | DRC | LVS | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
 | ota1 | no violation (KLayout deck and Magic full rules) | 19 devices and 10 ports match | 1,623 | 441 |
-| int1_network | no violation | 116 devices and 28 ports match | 76,946 | 3,130 |
+| int1_network | no violation | 116 devices and 30 ports match | 77,666 | 3,087 |
 
 | Row (on the cell alone, extracted) | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -82,7 +86,8 @@ The pictures are made by `doc/plot_layout.py` from the GDS that `make layout` wr
 
 ### The project's own rows
 
-These hold the architecture's block budgets and cases from the design reviews (R2-3, R3-2).
+These hold the architecture's block budgets and cases from the design reviews (R2-3, R3-2, R4-1,
+R4-2).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -96,12 +101,27 @@ These hold the architecture's block budgets and cases from the design reviews (R
 | comparator_decision: +-1 mV (ns) | at most 5 | 1.73 | 2.33 | 2.22 | 1.33 | schematic |
 | comparator_wrong_decisions | 0 | 0 | 0 | 0 | 0 | schematic |
 | gate_nonoverlap: at the first integrator's switch gates, fast mode (ns) | at least 0.5 | 1.13 | 1.50 | 1.53 | 0.84 | extracted |
-| settling_final_value: drift of the final value, fast mode (%) | at most 0.01 | 0 | 0 | 0 | 0 | extracted |
+| settling_final_value: drift of the final value, fast mode (%) | at most 0.01 | 0 | 0.00002 | 0 | 0 | extracted |
 | power_slow: supply power, slow mode, references excluded, held to the fast mode's limit (mW) | at most 3.6 | 0.98 | | | | extracted |
+| chop_swap_loss: the first integrator's loss at each chopper swap, fitted from the replay (%) | -0.1 to 0.1 | -0.0048 | -0.0061 | -0.0045 | -0.0073 | model, extracted |
+| dout_errors: captured bits that differ from the loop's decisions, 300 cycles (**unmet**, listed) | 0 | 1 / 2 | 0 / 0 | 0 / 0 | 3 / 2 | extracted |
+
+`dout_errors` is the one row not met. Each wrong bit is the bench's DOUT load, the kit's falling-edge
+flip-flop, taking or losing a bit within one solver step of 0.3 to 1 ns across a CLK edge while DOUT
+has been steady for about 40 ns; ngspice's step control does not watch the cell's internal nodes,
+which hold a few fC (design notes). The loop's decisions and DOUT itself are right: DOUT changes 2.7 to
+6.5 ns after CLK's rise at every corner, 37.8 ns or more before the capture edge and 47.2 ns or more
+after it (the datasheet's DOUT timing table). Three recorded attempts (the falling-edge capture, a
+charge floor of 1e-16, 0.1 ns breakpoints over CLK's edges) are in the design notes; the row stands in
+`signoff/pending` with its best figure.
 
 ### Other figures the benches print
 
-From the same run, slow / fast mode; the OTA1 and settling figures are extracted, the rest schematic.
+Slow / fast mode; the OTA1 and settling figures are extracted, the rest schematic. The OTA and noise
+rows were read from the CI run of 9dd7ff8: the loop benches hold the clocks, so the chopper mend does
+not reach them, and the two read again in the run of 47af151 (OTA1 at tt and OTA2 at ff_cold, fast
+mode) printed the same figures. The settling, summing-node, P2A, kick and clock rows come from the run
+of 47af151.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -113,12 +133,13 @@ From the same run, slow / fast mode; the OTA1 and settling figures are extracted
 | OTA1 in-band noise, chopped, an estimate from .noise (pV^2, R3-3) | 139 / 153 | 92 / 107 | 175 / 196 | 96 / 109 |
 | OTA1 unchopped input noise at 1 kHz, .noise estimate (nV/rtHz) | 223 / 252 | 195 / 214 | 241 / 277 | 195 / 219 |
 | OTA1 unchopped input noise at 1 MHz, .noise estimate (nV/rtHz) | 18.3 / 15.7 | 14.6 / 12.7 | 21.2 / 18.2 | 14.5 / 12.7 |
-| settling error from y1 near 0 V, near -0.5 V, fast mode (%, R3-2) | 0.0059, 0.0002 | 0.0035, 0.0017 | 0.0082, 0.0038 | 0.0057, 0.0001 |
-| summing nodes, lowest and highest in the first 38 ns of the largest step (V, R3-2) | -0.057, 0.902 | -0.099, 0.848 | -0.057, 0.863 | -0.058, 0.914 |
+| settling error from y1 near 0 V, near -0.5 V, fast mode (%, R3-2) | 0.0062, 0.0002 | 0.0027, 0.0011 | 0.0083, 0.0039 | 0.0055, 0.00004 |
+| summing nodes, lowest and highest in the first 38 ns of the largest step (V, R3-2) | -0.056, 0.903 | -0.096, 0.848 | -0.057, 0.863 | -0.054, 0.914 |
 | P2A high at the integrator, fast mode (ns) | 42.3 | 41.7 | 41.6 | 42.7 |
 | comparator kick, differential, +-1 mV cycles; full scale (mV, R3-1) | 1.02; 25.0 | 0.57; 21.9 | 0.86; 22.2 | 1.18; 28.6 |
 | reference switch Ron: pMOS at 1.4 V, nMOS at 0.4 V (ohm, R3-5) | 92, 68 | 92, 65 | 110, 98 | 74, 48 |
-| slowest loaded P/PA phase edge, 10-90 %; CH edge (ns, R3-6) | 0.67; 1.02 | 0.96; 1.47 | 0.87; 1.33 | 0.51; 0.77 |
+| slowest loaded P/PA phase edge, 10-90 %; CH edge (ns, R3-6) | 0.67; 1.02 | 0.96; 1.48 | 0.87; 1.34 | 0.51; 0.77 |
+| input chopper's CHI after P2A's fall; ahead of CH; done before P1 rises (ns, R4-2) | 0.51; 2.69; 1.66 | 0.79; 3.56; 2.08 | 0.71; 3.67; 2.20 | 0.38; 1.98; 1.26 |
 
 The OTA1 noise figures fell by a factor of two to three against the first circuit when the input
 pair's bulk went to VDD and the mirror loads to low Vt (see the design notes); the in-band estimate
@@ -142,8 +163,9 @@ The `model` bench in `signoff/modulator.toml` (`python3 -m model.bench`) runs at
 decks (`model/decks/`), simulated through the corner's header and netlist with the first integrator
 extracted, give every parameter: both OTAs in their integrators at both speeds (loop gain at 0 and
 +-0.4 V in the integration phase and at 0 V in the sampling phase, crossings, clip levels, offset,
-transconductance and largest output current, and .noise), the comparator's systematic offset, the
-first integrator's sampling-phase loss (`chop_loss`), and a 297-cycle whole-modulator replay. The
+transconductance and largest output current, and .noise), the comparator's systematic offset, and a
+297-cycle whole-modulator replay, from whose sampling phases it also fits the first integrator's loss
+at each chopper swap. The
 model's SNDR comes from the SNDR code (`model/sndr.py`: a Kaiser window of beta 16, DC and the tone six
 bins either side) on 2^17-cycle records at -3 dBFS and 1.419 kHz; the dynamic range from a sweep of
 the input level, where the fitted SNDR line crosses 0 dB. Every random draw has a fixed seed. The bench
@@ -153,12 +175,17 @@ The replay records the input at each P1A fall, the decision in each P2 and y1 at
 cycles 42 to 297 of a fast-mode run with a -3 dBFS sine at fs/256; the model replays the input and
 bitstream through its first integrator from the transistor run's y1 at cycle 41. Its first version
 disagreed by 8.2 % at tt. The transistor run's steps showed integration phases exactly as the model
-had them and the whole error in the sampling phases: at each chopper swap the first integrator loses
-about 0.4 % of its state and 0.6 to 0.9 mV that follows the last decision. The model now carries that
-loss, measured by its `chop_loss` deck (a separate whole-modulator run with its own input) in the fast
-mode and used in both; the slow mode's own loss was about a sixth smaller at tt, so the slow figures
-lean pessimistic. The loss is a leak of about 48 dB and costs the SNDR little; a chopper clock that
-changes state away from the output swap would remove it, and is not built (design notes).
+had them and the whole error in the sampling phases: at each chopper swap the first integrator lost
+about 0.4 % of its state and 0.6 to 0.9 mV that follows the last decision. The model carries such a
+loss as its own equation, fitted from the replay's own sampling phases in the fast mode (the charge
+state y1 - (sp - sn) at each P2A fall and just before the next P1A fall) and used in both modes.
+
+The loss was then found and mended in the circuit (R4-2, design notes). The input chopper changed
+state 0.9 ns after P1's rise, while the second integrator's Cs2, joining y1, held the summing nodes
+40 to 80 mV apart, and carried the charge of OTA1's input gates across. The input chopper now takes its
+own clocks, CHI and CHIB, from `chop_retime`, a static flip-flop in `integrator1` that retimes the
+divider's state to P2A's fall: it swaps at the quiet end of the integration, while the summing nodes
+are equal, 2.0 to 3.7 ns before the output chopper. The fitted loss is the row `chop_swap_loss`.
 
 The model finds OTA1's flicker noise in band small: with chopping taken out of the model, SNDR in the
 22.05 kHz band falls by at most 1.6 dB (ss_hot) and by 0.9 dB at tt (`sndr_22k_unchopped_db`); the
@@ -174,25 +201,35 @@ code its recorded bitstream gives **37.6 dB**, against the model's 83.8 dB for t
 The loop is not the cause: the same run's decisions, read as the sign of y2 at each strobe, give
 84.3 dB. The flip-flop that the bench hangs on DOUT changed state at the falling edge of CLK in 17 of
 its 4,111 transitions, so 20 of the 8,192 recorded bits (0.24 %) are not the loop's decisions; those
-errors lie outside the loop and make a flat floor near -50 dBFS a bin. The cause of those captures is
-not isolated and stands open in `signoff/pending` (`dout_capture`); `doc/datasheet.rst` gives the
-whole comparison.
+errors lie outside the loop and make a flat floor near -50 dBFS a bin; `doc/datasheet.rst` gives the
+whole comparison. The cause is the solver's step, not the cell (R4-1, design notes): both of the cell's
+internal clock inverters switched within one step of up to 1 ns, whose control does not watch nodes of
+a few fC; with a finer charge floor or step the same 80 cycles show no such change. DOUT is now taken at
+CLK's falling edge, half a cycle from each change, by the kit's falling-edge flip-flop, and every
+bitstream run counts the captured bits that differ from the loop's decisions (`dout_errors`). `make
+dout-capture` reran the 80 cycles that showed two early captures, on this circuit: no change after
+CLK's rise and no wrong bit in 80 cycles (15,497 time points). The 8,192-cycle spectrum is to be rerun
+in the 2-1 cascade mode once its canceller exists, so that one run gives both outputs; until then it
+stands in `signoff/pending` (`dout_capture`).
 
 ### Corner crossings
 
 `make -j4 crossings` runs each block's shortest bench and the bitstream bench once at the two
 crossings that the specification's ranges allow (ss at 1.89 V and -40 C with low passives, ff at
-1.71 V and 85 C with high passives), with the first integrator extracted. Every row is met at both;
-`doc/crossings.rst` lists each verdict and the run that made it. At the fast and hot crossing the
+1.71 V and 85 C with high passives), with the first integrator extracted. Every row was met at both
+in the runs that `doc/crossings.rst` names, made before the chopper mend, the falling-edge capture and
+the settling bench's windowed step of this version; they were not rerun since (`crossings_rerun` in
+`signoff/pending`). At the fast and hot crossing the
 largest step settles to 0.0137 %, and the top-plate reset switches leak 16 ppm of Cs1 x 1 V on one
 side and 2.3 ppm between the sides over the first 38 ns (R3-2).
 
 ### Design review
 
 `doc/design_review.rst` holds every finding with the bench and figure that show it and its state:
-DR-1 to DR-8 and R2-1 to R2-3 on the plan, and R3-1 to R3-6 on the first circuit. R3-1 is built
-but cuts the comparator's kick by only about 10 %; a preamplifier or neutralisation would be needed
-for more, and is not built. `doc/design_notes.rst` keeps each failure met on the way.
+DR-1 to DR-8 and R2-1 to R2-3 on the plan, R3-1 to R3-6 on the first circuit and R4-1 to R4-5 on the
+signed-off modulator. R3-1 is built but cuts the comparator's kick by only about 10 %; a preamplifier
+or neutralisation would be needed for more, and is not built (R4-5, listed). R4-4 (the empty third of
+`int1_network`) is listed; R4-3, the CI time, is open. `doc/design_notes.rst` keeps each failure met on the way.
 
 ### Planted faults
 
@@ -243,7 +280,10 @@ scripts in `layout/` and writes `build/layout/ota1.gds` and `build/layout/int1_n
 corner crossings of `benches/crossings.toml` and writes `doc/crossings.rst`. `make spectrum`, outside
 CI (about three hours on one core), runs the whole modulator on transistors for 8,256 cycles at tt in
 the fast mode with a -3 dBFS tone on an exact bin, and puts its bitstream through the SNDR code
-(`build/spectrum/report.txt`).
+(`build/spectrum/report.txt`). `make dout-capture`, outside CI (about two minutes on one core), runs
+the first 80 cycles of that stimulus with DOUT's load's internal nodes and every time point saved, and
+fails if the load's output changes after CLK's rise or takes a bit other than the loop's decision
+(`build/dout_capture/report.txt`).
 
 `make test` runs the project's own tests (`python3 -m pytest -q tests`): the model's equations on cases
 with known answers, the SNDR code (a tone in white noise of known power, a window left out, the band's
@@ -274,10 +314,10 @@ prints after the runs.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: `clock_gen`, `tgate`, `chopper`, `bias`, `ota1`, `ota2`, `cmfb`, `reference_switches`, `comparator` |
+| `xschem/` | leaf cells: `clock_gen`, `chop_retime` (the input chopper's clocks), `tgate`, `chopper`, `bias`, `ota1`, `ota2`, `cmfb`, `reference_switches`, `comparator` |
 | `spice/` | `int1_network` (the first integrator around OTA1, one drawn cell), and `integrator1`, `integrator2` and `modulator`: netlists of instances with estimated wire loads between cells |
 | `layout/` | Magic Tcl scripts that draw `ota1` and `int1_network` |
-| `benches/` | ngspice decks of the sign-off benches, the bitstream measurement, the corner-crossing configuration and the transistor spectrum (`spectrum.sp`, `spectrum.toml`) |
+| `benches/` | ngspice decks of the sign-off benches, the bitstream measurement, the corner-crossing configuration, the transistor spectrum (`spectrum.sp`, `spectrum.toml`) and DOUT's 80-cycle capture run (`dout_capture.sp`, `dout_capture.toml`) |
 | `model/` | the Python model: the loop's equations (`loop.py`), parameter fits (`params.py`), its block decks (`decks/`, run by `blocks.py`), the `model` command bench (`bench.py`) and the SNDR code (`sndr.py`) |
 | `signoff/` | the locked limits, the modulator's configuration (kind models), the drawn cells' configuration `integrator1` (kind analog) and the list of open items |
 | `doc/` | design review table, design notes, corner crossings, plots and their scripts |
@@ -296,4 +336,4 @@ prints after the runs.
 | VCM | in | 0.9 V | output common mode of both CMFBs |
 | VCMI | in | 0.45 V | OTA input common mode, top-plate reset level |
 | IBIAS | in | 10 uA | sunk from the bias block's pMOS diode to VDD |
-| DOUT | out | 0/VDD | 1 feeds back +VREF; changes just after P1 rises, so a flip-flop clocked by CLK takes it |
+| DOUT | out | 0/VDD | 1 feeds back +VREF; changes a few ns after CLK's rise, so take it at CLK's falling edge (the benches load it with the kit's falling-edge flip-flop `sky130_fd_sc_hd__dfrtn_1`) |
