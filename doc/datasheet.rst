@@ -61,30 +61,48 @@ from .noise with the clocks held, and says so.
 
 Unless a line names another run, every figure comes from one run: ``signoff run`` on
 ``signoff/modulator.toml`` and ``signoff/integrator1.toml`` in the clean-clone CI run (``bash .ci/run``
-with an empty HOME) of commit 9dd7ff8 on 2026-12-23. The tables of every row and of the model's
+with an empty HOME) of commit 665c24d on 2026-12-23. The tables of every row and of the model's
 parameters are written from that run's folder by ``scripts/datasheet_tables.py``.
 
 Main figures
 ------------
 
-====================================================== =============== ================= ==============
+====================================================== =============== ================= ================
 Figure                                                 Limit           Worst corner      From
-====================================================== =============== ================= ==============
-SNDR, 22.05 kHz band, -3 dBFS at 1.419 kHz, slow mode  at least 80 dB  84.1 dB (tt)      model
-SNDR, 44.1 kHz band, -3 dBFS at 1.419 kHz, fast mode   at least 72 dB  83.6 dB (ff_cold) model
-Dynamic range, 22.05 kHz band (stretch)                at least 88 dB  89.4 dB (tt)      model
-Model against transistors, y1 rms over 256 cycles      at most 2 %     1.75 % (ff_cold)  model, extracted
-Mean of the bitstream at +0.3 FS, both modes           0.275 to 0.325  0.289 (tt, fast) extracted
-Settling of the largest step at 38 ns, fast mode       at most 0.1 %   0.0082 % (ss_hot) extracted
+====================================================== =============== ================= ================
+SNDR, 22.05 kHz band, -3 dBFS at 1.419 kHz, slow mode  at least 80 dB  84.3 dB (tt)      model
+SNDR, 44.1 kHz band, -3 dBFS at 1.419 kHz, fast mode   at least 72 dB  84.1 dB (ss_hot)  model
+Dynamic range, 22.05 kHz band (stretch)                at least 88 dB  88.8 dB (ss_hot)  model
+Model against transistors, y1 rms over 256 cycles      at most 2 %     1.29 % (ff_cold)  model, extracted
+First integrator's loss at each chopper swap           at most 0.1 %   -0.0073 % (ff_c.) model, extracted
+Mean of the bitstream at +0.3 FS, both modes           0.275 to 0.325  0.3125 (tt, ff)   extracted
+Settling of the largest step at 38 ns, fast mode       at most 0.1 %   0.0083 % (ss_hot) extracted
 Supply power, fast mode, tt                            at most 3.6 mW  1.91 mW           extracted
 Supply power, slow mode, tt                            (same limit)    0.98 mW           extracted
-Comparator offset, sigma of 30 samples (stretch)       at most 10 mV   2.61 mV (tt)      schematic
-====================================================== =============== ================= ==============
+Comparator offset, sigma of 30 samples (stretch)       at most 10 mV   2.62 mV (tt)      schematic
+Captured bits that differ from the decisions (unmet)   0 in 300        3 (ff_cold, slow) extracted
+====================================================== =============== ================= ================
 
 Supply power counts VDD's current with IBIAS (sunk from the bias block's diode) and without the
-references' currents. Drawn area: ``ota1`` 1,623 um2 and ``int1_network`` 76,946 um2 (78,569 um2 for
+references' currents. Drawn area: ``ota1`` 1,623 um2 and ``int1_network`` 77,666 um2 (79,289 um2 for
 the first integrator; ``signoff/integrator1.toml``, DRC clean, LVS matched). The second integrator,
-clock generator, comparator and bias are not drawn yet.
+clock generator, the input chopper's retiming cell ``chop_retime``, the comparator and the bias are not
+drawn yet.
+
+DOUT's timing
+-------------
+
+DOUT changes a few ns after CLK's rise (P1 rises, the comparator strobes and its buffer drives DOUT) and
+then holds for a cycle, so take it at CLK's falling edge, about half a cycle from either change. The
+benches do so with the kit's falling-edge flip-flop ``sky130_fd_sc_hd__dfrtn_1`` (reset tied off).
+The table at the end of the next section gives, for each bitstream run (300 cycles, extracted): DOUT's
+earliest and latest change after CLK's rise (50 % crossings), the setup margin (DOUT's latest change to
+the falling edge) and the hold margin (the falling edge to DOUT's next change), and the bits that the
+flip-flop took wrong. DOUT changes 2.7 to 6.5 ns after CLK's rise at every corner, which leaves at
+least 37.8 ns of setup and 47.2 ns of hold in the fast mode. The wrong bits are the simulated
+flip-flop's, not DOUT's (design notes, "A kit latch flipped by itself inside one long step"): a latch
+of the kit cell changes state within one solver step while DOUT is steady; the row ``dout_errors`` is
+listed as unmet with that cause.
 
 Swing at -3 dBFS (model, differential peaks over a 2^17-cycle record): y1 0.77 to 0.81 V and y2 0.70
 to 0.83 V over the four corners and both modes, against OTA clip levels of about +-1.8 V differential.
@@ -126,7 +144,7 @@ fast mode, with a -3 dBFS sine on bin 13 of 8,192 cycles (17.92 kHz) after 64 cy
 put the bitstream that the kit's flip-flop takes from DOUT through the SNDR code. It ran from the
 working tree just before commit f70d470, with that commit's spectrum deck and a circuit unchanged
 since 6ed17d8, and took 3 h 41 min on one core while CI runs shared the machine. Beside it, the
-model at tt with the same stimulus, window and record length (parameters from the CI run above):
+model at tt with the same stimulus, window and record length (parameters from the CI run of 9dd7ff8):
 
 =================================== ============= =============
 Same stimulus, 44.1 kHz band        Transistors   Model
@@ -149,7 +167,7 @@ loop meets the model, but a DOUT capture that the bench's flip-flop takes on the
 spoils the recorded stream now and then. A rerun of the first 80 cycles showed two of them. The cause
 is the solver's step (design notes): both of the cell's internal clock inverters switched within one
 step, which ngspice's step control, blind to nodes of a few fC, let grow to 1 ns; with a finer charge
-floor or a 20 ps step the same 80 cycles show none. DOUT is now taken at CLK's falling edge (below),
+floor or a 20 ps step the same 80 cycles show none. DOUT is now taken at CLK's falling edge (DOUT's timing, above),
 and the 80-cycle rerun (``make dout-capture``) shows no early change and no wrong bit. The spectrum
 itself is to be rerun with the new capture in the 2-1 cascade mode (``signoff/pending``); the 2nd
 harmonic that the code
@@ -167,7 +185,7 @@ Plots
 
 .. image:: layout_int1_network.png
 
-``doc/plot_model.py`` makes the first two from the tt model run named above (its fitted parameters,
+``doc/plot_model.py`` makes the first two from the tt model run of the CI run of 9dd7ff8 (its fitted parameters,
 rerun with the bench's stimulus and seeds); ``doc/plot_layout.py`` makes the layout pictures from the
 GDS that ``make layout`` writes.
 

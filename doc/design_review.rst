@@ -176,10 +176,12 @@ show it handled, and its state. Figures name the run that made them in the READM
        decision D in P2 of the same cycle, every cycle of the run) and DOUT's earliest and latest change
        after CLK's rise with the capture margins; ``make dout-capture`` reruns the 80 cycles that showed
        two early captures.
-     - ``bitstream``: row ``dout_errors`` (0, both modes, every corner), ``dout_change_earliest_ns``,
-       ``dout_change_latest_ns``, ``capture_setup_ns``, ``capture_hold_ns``; ``make dout-capture``:
-       no change after CLK's rise, no wrong bit. The 8,192-cycle spectrum is rerun in the cascade mode
-       once the canceller exists (``signoff/pending``).
+     - ``bitstream``: row ``dout_errors``, ``dout_change_earliest_ns``, ``dout_change_latest_ns``,
+       ``capture_setup_ns``, ``capture_hold_ns``; ``make dout-capture``: no change after CLK's rise,
+       no wrong bit. Open: ``dout_errors`` is 0 at ss_cold and ss_hot but 1 to 3 at tt and ff_cold,
+       each a latch of the simulated kit flip-flop changing within one long solver step while DOUT is
+       steady; listed in ``signoff/pending`` after three recorded attempts. The 8,192-cycle spectrum
+       is rerun in the cascade mode once the canceller exists (``signoff/pending``).
    * - R4-2
      - The first integrator lost about 0.4 % of its state and 0.6 to 0.9 mV that follows the last
        decision at each chopper swap; the 2-1 cascade needs the loss near 0.1 %.

@@ -25,18 +25,18 @@ VREF = VREFP - VREFN = 1 V; full scale is 2 V peak-to-peak differential.
 
 All figures below come from one run: `signoff run` on `signoff/integrator1.toml` and
 `signoff/modulator.toml` in the CI run (`bash .ci/run` on a clean clone with an empty HOME, a copy of
-the shared documents beside it) of commit 47af151 on 2026-12-23, unless a line names another run.
+the shared documents beside it) of commit 665c24d on 2026-12-23, unless a line names another run.
 Corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
 85 C) and ff_cold (1.89 V, -40 C). Where a row holds in both modes, a cell gives the slow mode
 (5.6448 MHz) then the fast mode (11.2896 MHz). `doc/datasheet.rst` holds the same figures for a user
 of the IP, with every row, the model's parameters and DOUT's timing at every corner.
 
-In that run `integrator1` ended in SIGNOFF PASS. In `modulator` every row of the specification was met
-at every corner, the stretch rows too; the one row that failed is the project's own `dout_errors`
-(below), whose row commit 47af151 had not yet listed, so that run's modulator verdict was SIGNOFF FAIL
-and its `.ci/run` failed. The next commit lists it in `signoff/pending` with its best figure and
-three recorded attempts, and changes only documents, the pending list, the datasheet's table writer
-and the outside-CI capture target; it was not run through CI again.
+In that run `integrator1` ended in SIGNOFF PASS and `modulator` in SIGNOFF OPEN: every row of the
+specification was met at every corner, the stretch rows too, and all four planted faults were caught;
+the one row not met is the project's own `dout_errors` (below), which stands in `signoff/pending`
+with its best figure after three recorded attempts. An earlier clean-clone run of 47af151, the same
+circuit and benches before that row was listed, gave the same figures. Later commits change only
+documents and were not run through CI again.
 
 The first integrator is drawn: `layout/ota1.tcl` and `layout/int1_network.tcl` draw its two cells,
 and every whole-modulator, settling and OTA1 loop run simulates their C-only extractions, with the
@@ -120,8 +120,8 @@ charge floor of 1e-16, 0.1 ns breakpoints over CLK's edges) are in the design no
 Slow / fast mode; the OTA1 and settling figures are extracted, the rest schematic. The OTA and noise
 rows were read from the CI run of 9dd7ff8: the loop benches hold the clocks, so the chopper mend does
 not reach them, and the two read again in the run of 47af151 (OTA1 at tt and OTA2 at ff_cold, fast
-mode) printed the same figures. The settling, summing-node, P2A, kick and clock rows come from the run
-of 47af151.
+mode) printed the same figures. The settling, summing-node, P2A, kick and clock rows come from the runs
+of 47af151 and 665c24d, which agree.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -147,7 +147,8 @@ is now under the plan's 260 pV^2 at every corner.
 
 ![y1, y2 and DOUT over the last 40 cycles of the tt, fast-mode bitstream run](doc/bitstream_tt.png)
 
-The plot is made by `doc/plot_bitstream.py` from the tt, fast-mode bitstream run of the CI run above.
+The plot is made by `doc/plot_bitstream.py` from the tt, fast-mode bitstream run of the CI run above;
+its last cycle shows one of the flip-flop's two wrong bits at tt (`dout_errors`).
 
 ### The model
 
@@ -186,6 +187,9 @@ state 0.9 ns after P1's rise, while the second integrator's Cs2, joining y1, hel
 own clocks, CHI and CHIB, from `chop_retime`, a static flip-flop in `integrator1` that retimes the
 divider's state to P2A's fall: it swaps at the quiet end of the integration, while the summing nodes
 are equal, 2.0 to 3.7 ns before the output chopper. The fitted loss is the row `chop_swap_loss`.
+Between the two swaps OTA1 runs with its feedback inverted for those few ns, so y1 shows a spike of a
+few hundred mV between the integration and sampling phases (the bitstream plot above); the charge on Ci1 does
+not move, y1 returns within the sampling phase, and the second integrator takes y1 only at P1A's fall.
 
 The model finds OTA1's flicker noise in band small: with chopping taken out of the model, SNDR in the
 22.05 kHz band falls by at most 1.6 dB (ss_hot) and by 0.9 dB at tt (`sndr_22k_unchopped_db`); the
@@ -196,7 +200,7 @@ noise draws of each run leave a few tenths of a dB either way.
 The whole modulator on transistors (first integrator extracted) at tt in the fast mode, with a -3 dBFS
 sine on bin 13 of 8,192 cycles after 64 of warm-up, took 3 h 41 min on one core (run from the working
 tree just before commit f70d470, with that commit's deck and a circuit unchanged since 6ed17d8; the
-model's figure uses the tt parameters of the CI run above). Through the SNDR
+model's figure uses the tt parameters of the CI run of 9dd7ff8). Through the SNDR
 code its recorded bitstream gives **37.6 dB**, against the model's 83.8 dB for the same stimulus.
 The loop is not the cause: the same run's decisions, read as the sign of y2 at each strobe, give
 84.3 dB. The flip-flop that the bench hangs on DOUT changed state at the falling edge of CLK in 17 of
@@ -233,35 +237,45 @@ or neutralisation would be needed for more, and is not built (R4-5, listed). R4-
 
 ### Planted faults
 
-Each is a patch in `tests/faults/` that signoff applies to a copy of the project; all three were
-caught in the run above.
+Each is a patch in `tests/faults/` that signoff applies to a copy of the project; all four were
+caught in the run above, each aimed at the shortest bench that a row on it allows.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| `tgate_pmos_gate_on_en`: the transmission gate's pMOS gate wired to EN | modulator | row input_switch_ron |
+| `tgate_pmos_gate_on_en`: the transmission gate's pMOS gate wired to EN | modulator | row input_switch_ron (4 switch runs) |
 | `array_map_typo`: one Ci1+ unit of the array map typed as Ci1- | integrator1 | LVS |
-| `int1_decision_swapped`: the first integrator's D and DB pins taken in swapped order, so its references feed back the opposite of the decision | modulator | row model_agreement (the model replays the decision that the comparator made): int1_rms_pct 302 to 318 % at the corners |
+| `int1_decision_swapped`: the first integrator's D and DB pins taken in swapped order, so its references feed back the opposite of the decision | modulator | row bitstream_mean_typical, its one whole-modulator run at tt in the fast mode: mean 1 |
+| `bias_tail_diode_whole_tail`: the bias block's tail diode drawn as the whole of OTA1's tail (W 40, ten fingers' width) instead of one finger, so every OTA tail mirrors a tenth of its current | modulator | row sndr_22k, through the model's own OTA decks: 51.4 to 63.8 dB at the corners |
+
+The last one reruns the model bench, its replay included, at four corners: the locked row
+model_agreement reads its figure from the bench named `model`, so the replay cannot move to a bench of
+its own (R4-3, design notes).
 
 ### Bench times
 
-From the same CI run: 65 minutes for the whole of `.ci/run` on 8 cores, 324 CPU minutes (the modulator's spec
-alone 43 minutes), with every core busy and, for most of it, the transistor spectrum run (`make
-spectrum`) sharing the machine. That is over the aim of 30 minutes; the item stands in
-`signoff/pending`. Times a run, on one core each (from each run folder's files):
+From the same CI run: 50 min 27 s for the whole of `.ci/run` on 8 cores and 219 CPU minutes,
+against the aim of 35 minutes and 200 CPU minutes (listed in `signoff/pending` as `ci_time`).
+`integrator1` took about 2 minutes, the modulator's spec check 25 minutes (1,496 s) and its planted
+faults 25 minutes (1,493 s). Times a run, on one core each with every core busy (from each run folder's files):
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| model | 4 corners | 822 to 1353 s, of which the replay 605 to 629 s and 1008 s at ff_cold, over DR-8's 10 minutes (listed in `signoff/pending`) |
-| bitstream | 8 | 610 to 1349 s; ff_cold in the slow mode is the longest (listed in `signoff/pending`) |
-| settling | 4 (two transients each) | 610 to 623 s |
-| power | 2 | 235 to 264 s |
-| comparator_offset | 30 mismatch samples | 106 to 126 s (the ramps now span +-20 mV, seven times the offset's sigma, against +-40 mV before) |
-| clock_gen | 4 corners and 10 mismatch samples | 26 to 36 s |
-| ota1_loop, ota2_loop, switches, comparator | 4 to 8 each | 3 to 51 s |
+| model | 4 corners | 479 to 531 s, and 899 s at ff_cold; the replay 411 to 466 s and 825 s at ff_cold, over DR-8's 10 minutes there (listed) |
+| bitstream | 8 | 424 to 963 s; 850 and 963 s at ff_cold (fast, slow), 593 s at ss_cold in the slow mode, over 10 minutes at ff_cold (listed) |
+| settling | 4 | 57 to 88 s (610 to 623 s before its windowed step) |
+| power | 2 | 170 and 230 s |
+| comparator_offset | 30 mismatch samples | 41 to 53 s (106 to 126 s before the ramp took 0.5 mV a cycle) |
+| clock_gen, ota1_loop, ota2_loop, switches, comparator | 4 to 14 each | 3 to 42 s |
 
-In this run signoff started the command bench (`model`) only once the deck benches were under way,
-although it stands first in the configuration, so its ff_cold run ended the spec check; the planted
-fault `int1_decision_swapped` then ran the model bench at four corners again (1273 s for the faults).
+The critical path: signoff submits the runs in the order of the rows, the locked rows first, so the
+eight bitstream runs take the eight cores first; the model's runs start when the fast-mode bitstream
+runs end, about 9.5 minutes in, and the model's ff_cold run (15 minutes, its replay 14) ends the spec
+check at 25 minutes, while the slow-mode ff_cold bitstream run ends at 16. The planted faults then run
+on their own: `bias_tail_diode_whole_tail` reruns the model at four corners, whose ff_cold run again
+sets the time. Solver changes that would shorten the whole-modulator runs (KLU, a larger step limit,
+bypass, tolerances) were measured and none met the stated tolerances (design notes); the model cannot
+be split so that the fault runs without the replay, because the locked row model_agreement reads the
+figure of the bench named `model` (R4-3).
 
 ## Set-up and test
 
@@ -288,7 +302,11 @@ fails if the load's output changes after CLK's rise or takes a bit other than th
 `make test` runs the project's own tests (`python3 -m pytest -q tests`): the model's equations on cases
 with known answers, the SNDR code (a tone in white noise of known power, a window left out, the band's
 edge off by one bin, two unequal tones in both orders, a truncated and a garbled bitstream file, which
-must fail with a clear error) and the bitstream measurement. One case is a listed miss, marked as an
+must fail with a clear error), the sampling-phase loss fit (a known loss, a kick after P1A's fall that
+it must not see, a loss the equation does not hold) and the bitstream measurement (the mean, and
+`dout_errors` and DOUT's timing on made-up waveforms: wrong captures, an early change, a capture one
+cycle late, a glitch at the capture edge, and undecided levels, a garbled clock, a DOUT that never
+changes and a missing column, which must fail); 84 pass. One case is a listed miss, marked as an
 expected failure so that it does not fail CI: `test_ideal_second_order_loop_is_plausible[0.125]` feeds
 the SNDR code a loop with y2 += 0.5 y1 - 0.125 v, whose poles sit on the unit circle, so its 42 dB lies
 outside the test's 75 to 100 dB; the same test with the design's 0.25 passes.
