@@ -1,11 +1,4 @@
-"""The `model` command bench: block simulations at the corner, the fitted model, SNDR, dynamic range and
-the transistor replay.
-
-signoff runs `python3 -m model.bench` once a corner, from the project's root, with SIGNOFF_HEADER,
-SIGNOFF_NETLIST (the first integrator extracted), SIGNOFF_DIR and SIGNOFF_TEMP set. It prints the locked
-figures, sndr_22k_db, sndr_44k_db, dr_22k_db and int1_rms_pct, and every fitted parameter beside them,
-each as "name = number". Any failed simulation or unread figure exits non-zero.
-"""
+"""The `model` command bench: the model's parameters from block decks at the corner, SNDR and dynamic range."""
 
 import json
 import math
@@ -26,8 +19,10 @@ N_WARM = 2048            # cycles dropped before the record: the loop's start fr
 DR_LEVELS = [-100, -90, -80, -70, -60, -50, -40, -30, -20, -10, -6, -3]
 SEED_CAPS = 11           # the capacitor mismatch draw
 SEED_RUN = 1000          # noise of each model run: SEED_RUN + the run's index
-REPLAY_FIRST = 42        # first compared cycle of the replay; cycle 41 gives the start
-REPLAY_CYCLES = 256
+# the short run's sampling phases from cycle 12 on are fitted: the supply ramp, bias and both CMFB loops
+# have settled by then in the fast mode
+CHOP_FIRST_CYCLE = 12
+CHOP_LEAST_PHASES = 25
 
 
 def say(name, value):
@@ -64,9 +59,9 @@ def dynamic_range(p, fs, band, chopped=True):
     return intercept / slope, slope, levels, values
 
 
-def replay_samples(values, waves, vdd):
-    """Per cycle of the transistor run: the input at P1A's fall, the decision and the chopping state in
-    the middle of P2A, y1 at P2A's fall, and P2A's high time."""
+def run_samples(values, waves, vdd, first):
+    """Per cycle of a transistor run from cycle `first` on: the input at P1A's fall, the decision and the
+    chopping state in the middle of P2A, y1 at P2A's fall, and P2A's high time."""
     t0, period, ncycle = values["t0_s"], values["tclk_s"], int(values["ncycle"])
     time = waves["time"]
     half = vdd / 2
@@ -79,19 +74,19 @@ def replay_samples(values, waves, vdd):
     for t in p2a_rise:
         cycles.setdefault(int(math.floor((t - t0) / period)) + 1, {})["p2a_rise"] = t
     out = {"x": [], "v": [], "y1": [], "chop": [], "t_int": []}
-    for k in range(REPLAY_FIRST - 1, ncycle + 1):
+    for k in range(first, ncycle + 1):
         entry = cycles.get(k, {})
         if "p1a_fall" not in entry or "p2a_rise" not in entry:
-            raise blocks.BlockError(f"replay: cycle {k} has no P1A fall or P2A rise")
+            raise blocks.BlockError(f"run: cycle {k} has no P1A fall or P2A rise")
         later = p2a_fall[p2a_fall > entry["p2a_rise"]]
         if len(later) == 0:
-            raise blocks.BlockError(f"replay: P2A does not fall after cycle {k}")
+            raise blocks.BlockError(f"run: P2A does not fall after cycle {k}")
         t_end = later[0]
         t_mid = (entry["p2a_rise"] + t_end) / 2
         d = np.interp(t_mid, time, waves["d"])
         ch = np.interp(t_mid, time, waves["ch"])
         if abs(d - half) < 0.3 * vdd or abs(ch - half) < 0.3 * vdd:
-            raise blocks.BlockError(f"replay: D or CH undecided in P2 of cycle {k}")
+            raise blocks.BlockError(f"run: D or CH undecided in P2 of cycle {k}")
         out["x"].append(np.interp(entry["p1a_fall"], time, waves["x"]) / params.VREF)
         out["v"].append(1.0 if d > half else -1.0)
         out["chop"].append(1.0 if ch > half else -1.0)
@@ -100,93 +95,133 @@ def replay_samples(values, waves, vdd):
     return {key: np.array(value) for key, value in out.items()}, period
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def is_chopped(chop):
+    """True where CH in the middle of each P2A alternates, False where it stays put."""
+    toggles = int(np.sum(chop[1:] != chop[:-1]))
+    if toggles == len(chop) - 1:
+        return True, toggles
+    if toggles == 0:
+        return False, toggles
+    raise blocks.BlockError(f"run: CH toggled in {toggles} of {len(chop) - 1} cycles, "
+                            "a pattern that the model does not hold")
 
-    # block simulations at the corner: the comparator, both OTAs in both modes, the transistor replay
-    cmp = blocks.comparator_deck(folder, header, netlist)
-    ota = {(which, speed): blocks.ota_deck(which, speed, folder, header, netlist)
-           for speed in (0, 1) for which in ("ota1", "ota2")}
-    started = time.monotonic()
-    rvalues, waves = blocks.replay_deck(folder, header, netlist)
-    replay_seconds = time.monotonic() - started
-    rec, period_fast = replay_samples(rvalues, waves, vdd)
-    # the first integrator's loss at each chopper swap, fitted from the replay's own sampling phases (so
-    # no second whole-modulator run), in the fast mode and used in both modes
-    fast_loss = params.hold_fit(rvalues, waves, vdd, blocks.crossings)
 
-    # capacitors: the first integrator from the netlist that signoff gives (extracted), the second from
-    # its schematic; the kit's MIM capacitance per area at the corner, from the OTA deck
-    ca = ota[("ota1", 1)]["mim_ca_ff_per_um2"]
-    dw = ota[("ota1", 1)]["mim_dw_um"]
+def chopper_phase_errors(waves, vdd):
+    """Integration phases in which the input chopper's CHI and the output chopper's CH disagree.
+
+    Both are read in the middle of every P2A high phase of the run; a level within 10 % of vdd of the
+    threshold fails."""
+    time = waves["time"]
+    rise = blocks.crossings(time, waves["p2a"], vdd / 2, True)
+    fall = blocks.crossings(time, waves["p2a"], vdd / 2, False)
+    middles = [(t + fall[fall > t][0]) / 2 for t in rise if np.any(fall > t)]
+    if not middles:
+        raise blocks.BlockError("run: no whole integration phase")
+    errors = 0
+    for t_mid in middles:
+        chi = np.interp(t_mid, time, waves["chi"])
+        ch = np.interp(t_mid, time, waves["ch"])
+        if abs(chi - vdd / 2) < 0.1 * vdd or abs(ch - vdd / 2) < 0.1 * vdd:
+            raise blocks.BlockError(f"run: CHI or CH undecided at {t_mid:.4g} s")
+        errors += int((chi > vdd / 2) != (ch > vdd / 2))
+    return errors, len(middles)
+
+
+def corner():
+    """The command bench's environment from signoff."""
+    return {"folder": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"], "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"])}
+
+
+def block_figures(env):
+    """The comparator and both OTAs in their integrators at both speeds, at the corner."""
+    args = (env["folder"], env["header"], env["netlist"])
+    cmp = blocks.comparator_deck(*args)
+    ota = {(which, speed): blocks.ota_deck(which, speed, *args) for speed in (0, 1) for which in ("ota1", "ota2")}
+    return cmp, ota
+
+
+def capacitors(env, ota1):
+    """Both integrators' capacitors: the first from the netlist that signoff gives (extracted), the second
+    from its schematic, each with the kit's MIM capacitance per area at the corner (from an OTA1 deck)
+    and one mismatch draw."""
+    ca = ota1["mim_ca_ff_per_um2"]
+    dw = ota1["mim_dw_um"]
     rng = np.random.default_rng(SEED_CAPS)
-    with open(netlist) as handle:
+    with open(env["netlist"]) as handle:
         c1 = params.first_integrator_caps(handle.read(), ca, dw, rng)
     with open(os.path.join(blocks.ROOT, "spice/integrator2.spice")) as handle:
         c2 = params.second_integrator_caps(handle.read(), ca, dw, rng)
+    return c1, c2
+
+
+def first_integrator(ota1, c1, t_int, loss):
+    """The first integrator's parameters at one speed, with its chopper-swap loss."""
     cs1 = (c1["cs_p"] + c1["cs_n"]) / 2
     ci1 = (c1["ci_p"] + c1["ci_n"]) / 2
+    i1 = params.integrator(ota1, cs1, ci1, t_int)
+    i1.update({"cs_f": cs1, "ci_f": ci1})
+    i1.update(loss)
+    return i1
+
+
+def parameters(env, cmp, ota, c1, c2, t_int_fast, period_fast, loss):
+    """The model's parameters in both modes. The integration time is P2A's high time in the fast-mode run;
+    the slow mode's is longer by the half period. The chopper-swap loss is fitted in the fast mode and
+    used in both."""
     cs2 = (c2["cs_p"] + c2["cs_n"]) / 2
     cr2 = (c2["cr_p"] + c2["cr_n"]) / 2
     ci2 = (c2["ci_p"] + c2["ci_n"]) / 2
-
-    # chopping, as the transistor run shows it: CH in the middle of each P2A alternates, or stays put
-    toggles = int(np.sum(rec["chop"][1:] != rec["chop"][:-1]))
-    if toggles == len(rec["chop"]) - 1:
-        chopped = True
-    elif toggles == 0:
-        chopped = False
-    else:
-        raise blocks.BlockError(f"replay: CH toggled in {toggles} of {len(rec['chop']) - 1} cycles, "
-                                "a pattern that the model does not hold")
-
-    # integration time: P2A's high time in the fast replay; the slow mode's is longer by the half period
-    t_int_fast = float(np.min(rec["t_int"]))
     model = {}
     for speed in (0, 1):
         fs = FS_SLOW * (1 + speed)
         t_int = t_int_fast + (1 / fs - period_fast) / 2
-        i1 = params.integrator(ota[("ota1", speed)], cs1, ci1, t_int)
-        i1.update({"cs_f": cs1, "ci_f": ci1})
-        i1.update(fast_loss)
+        i1 = first_integrator(ota[("ota1", speed)], c1, t_int, loss)
         i2 = params.integrator(ota[("ota2", speed)], cs2 + cr2, ci2, t_int)
         i2.update({"a": cs2 / ci2, "b": cr2 / ci2, "cs_f": cs2, "cr_f": cr2, "ci_f": ci2})
         o1 = params.noise_fit(ota[("ota1", speed)])
         o1["offset_v"] = ota[("ota1", speed)]["offset_mv"] * 1e-3
         o2 = params.noise_fit(ota[("ota2", speed)])
         o2["offset_v"] = ota[("ota2", speed)]["offset_mv"] * 1e-3
-        model[speed] = {"temp_c": temp, "int1": i1, "int2": i2, "ota1": o1, "ota2": o2,
+        model[speed] = {"temp_c": env["temp"], "int1": i1, "int2": i2, "ota1": o1, "ota2": o2,
                         "comparator": {"offset_v": cmp["offset_mv"] * 1e-3}}
+    return model
 
-    # the replay: the first integrator driven by the transistor run's input and bitstream
-    first = slice(1, None)
-    e1 = rec["chop"][first] * model[1]["ota1"]["offset_v"]
-    y1_model = loop.replay_first(rec["x"][first], rec["v"][first], rec["v"][0], rec["y1"][0],
-                                 loop.integrator_vector(model[1]["int1"]), e1)
-    diff = y1_model - rec["y1"][first]
-    if len(diff) != REPLAY_CYCLES:
-        raise blocks.BlockError(f"replay: {len(diff)} compared cycles, not {REPLAY_CYCLES}")
-    rms_pct = 100 * math.sqrt(float(np.mean(diff ** 2))) / params.VREF
+
+def say_loss(loss, prefix="chop_loss"):
+    """The chopper-swap loss as a share of the state, signed: a gain would leak as much as a loss."""
+    say(f"{prefix}_pct", 100 * loss["hold_leak"])
+    say(f"{prefix}_decision_mv", 1e3 * loss["hold_v"])
+    say(f"{prefix}_fit_residual_mv", 1e3 * loss["hold_fit_residual_v"])
+    say(f"{prefix}_fit_phases", loss["hold_phases"])
+
+
+def main():
+    env = corner()
+    cmp, ota = block_figures(env)
+
+    # the short run: the chopper-swap loss, the integration time and the chopping pattern
+    started = time.monotonic()
+    values, waves = blocks.chop_loss_deck(env["folder"], env["header"], env["netlist"])
+    run_seconds = time.monotonic() - started
+    rec, period_fast = run_samples(values, waves, env["vdd"], 2)
+    loss = params.hold_fit(values, waves, env["vdd"], blocks.crossings, CHOP_FIRST_CYCLE, CHOP_LEAST_PHASES)
+    chopped, _ = is_chopped(rec["chop"])
+    phase_errors, _ = chopper_phase_errors(waves, env["vdd"])
+    t_int_fast = float(np.min(rec["t_int"]))
+
+    c1, c2 = capacitors(env, ota[("ota1", 1)])
+    model = parameters(env, cmp, ota, c1, c2, t_int_fast, period_fast, loss)
 
     # the fitted parameters, for the datasheet's plots (doc/plot_model.py)
-    with open(os.path.join(folder, "model_params.json"), "w") as handle:
+    with open(os.path.join(env["folder"], "model_params.json"), "w") as handle:
         json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "chopped": chopped, "modes": model}, handle,
                   indent=1)
 
-    # the replay's figures first: they stand whatever the SNDR code makes of the model's records
-    say("int1_rms_pct", rms_pct)
-    say("int1_max_diff_mv", 1e3 * float(np.max(np.abs(diff))))
-    say("int1_mean_diff_mv", 1e3 * float(np.mean(diff)))
-    say("replay_wall_s", replay_seconds)
-    say("replay_y1_rms_v", math.sqrt(float(np.mean(rec["y1"][first] ** 2))))
-    say("replay_chop_toggles", toggles)
-    # the chopper-swap loss as a share of the state, signed: a gain would leak as much as a loss
-    say("chop_loss_pct", 100 * fast_loss["hold_leak"])
-    say("chop_loss_fit_phases", fast_loss["hold_phases"])
+    say_loss(loss)
+    say("chop_run_wall_s", run_seconds)
+    say("chopper_phase_errors", phase_errors)
     say("model_chopped", 1 if chopped else 0)
     sys.stdout.flush()
 
@@ -219,13 +254,13 @@ def main():
         say("y2_peak_22k_v", float(np.max(np.abs(y2s))))
         say("y1_peak_44k_v", float(np.max(np.abs(y1f))))
         say("y2_peak_44k_v", float(np.max(np.abs(y2f))))
+    cs1, ci1 = model[0]["int1"]["cs_f"], model[0]["int1"]["ci_f"]
     say("cs1_pf", cs1 * 1e12)
     say("ci1_pf", ci1 * 1e12)
     say("cs1_side_mismatch_pct", 100 * (c1["cs_p"] - c1["cs_n"]) / cs1)
     say("ci1_side_mismatch_pct", 100 * (c1["ci_p"] - c1["ci_n"]) / ci1)
-    say("cs2_pf", cs2 * 1e12)
-    say("cr2_pf", cr2 * 1e12)
-    say("ci2_pf", ci2 * 1e12)
+    for name in ("cs", "cr", "ci"):
+        say(f"{name}2_pf", model[0]["int2"][f"{name}_f"] * 1e12)
     say("comparator_offset_mv", cmp["offset_mv"])
     say("t_int_fast_ns", t_int_fast * 1e9)
     for speed in (0, 1):
@@ -243,11 +278,6 @@ def main():
             say(f"{tag}_slew_v_per_us", b["slew_v_per_s"] * 1e-6)
             say(f"{tag}_clip_high_v", b["y_hi_v"])
             say(f"{tag}_clip_low_v", b["y_lo_v"])
-            if block == "int1":
-                say(f"{tag}_hold_leak", b["hold_leak"])
-                say(f"{tag}_hold_decision_mv", 1e3 * b["hold_v"])
-                say(f"{tag}_hold_offset_mv", 1e3 * b["hold_offset_v"])
-                say(f"{tag}_hold_fit_residual_mv", 1e3 * b["hold_fit_residual_v"])
         for block in ("ota1", "ota2"):
             o = m[block]
             tag = f"{block}_s{speed}"

@@ -107,8 +107,8 @@ def ota_deck(which, speed, folder, header, netlist):
     return values
 
 
-COMPARATOR_RAMP = {".param vlo = -20m": ".param vlo = -10m", ".param vhi = 20m": ".param vhi = 10m",
-                   ".param nramp = 80": ".param nramp = 40"}
+COMPARATOR_RAMP = {".param vlo = -10m": ".param vlo = -10m", ".param vhi = 10m": ".param vhi = 10m",
+                   ".param nramp = 40": ".param nramp = 40"}
 
 
 def comparator_deck(folder, header, netlist):
@@ -136,6 +136,11 @@ def transient_deck(deck, name, written, speed, folder, header, netlist):
 def replay_deck(folder, header, netlist):
     """The whole modulator on transistors in fast mode; its sampled input, bitstream and y1."""
     return transient_deck("model/decks/replay.sp", "replay", "replay.txt", 1, folder, header, netlist)
+
+
+def chop_loss_deck(folder, header, netlist):
+    """The model's short whole-modulator run in fast mode, for the chopper-swap fit."""
+    return transient_deck("model/decks/chop_loss.sp", "chop_loss", "chop_loss.txt", 1, folder, header, netlist)
 
 
 def crossings(time, wave, level, rising):

@@ -203,13 +203,13 @@ def integrator(figs, cs, ci, t_int):
 HOLD_FIRST_CYCLE = 25   # the replay's cycles from here on are fitted (bias and CMFB have settled)
 
 
-def hold_fit(values, waves, vdd, crossings):
+def hold_fit(values, waves, vdd, crossings, first_cycle=HOLD_FIRST_CYCLE, least_phases=20):
     """The first integrator's loss in each sampling phase, from the transistor replay's run.
 
     The charge state s = y1 - (sp - sn) is read at the end of each integration phase (P2A's fall) and at
     the end of the next sampling phase, just before P1A falls: after that, the switches that end the
     phase move y1 and the summing nodes for a moment, which is not a change of charge. The difference
-    of the two readings is fitted, by least squares over the cycles from HOLD_FIRST_CYCLE, as
+    of the two readings is fitted, by least squares over the cycles from first_cycle on, as
     -lam s - mu v_prev + c, v_prev being the decision of the integration phase before (D in its
     middle). The fit's rms residue is returned with it: the bench prints it, and a loss that the
     equation does not hold shows in the replay's agreement.
@@ -223,7 +223,7 @@ def hold_fit(values, waves, vdd, crossings):
     rows, losses = [], []
     for t_fall in fall:
         cycle = int(math.floor((t_fall - t0) / period))
-        if cycle < HOLD_FIRST_CYCLE:
+        if cycle < first_cycle:
             continue
         earlier = rise[rise < t_fall]
         later = rise[rise > t_fall]
@@ -239,8 +239,8 @@ def hold_fit(values, waves, vdd, crossings):
         after = np.interp(ends[0] - 0.5e-9, time, state)
         rows.append([-before, -v_prev, 1.0])
         losses.append(after - before)
-    if len(rows) < 20:
-        raise ParamError(f"hold fit: {len(rows)} sampling phases to fit, fewer than 20")
+    if len(rows) < least_phases:
+        raise ParamError(f"hold fit: {len(rows)} sampling phases to fit, fewer than {least_phases}")
     a = np.array(rows)
     b = np.array(losses)
     (lam, mu, c), *_ = np.linalg.lstsq(a, b, rcond=None)

@@ -4,7 +4,7 @@ Usage: python3 scripts/datasheet_tables.py RUN_FOLDER COMMIT > doc/datasheet_tab
 RUN_FOLDER is signoff's folder of that run (build/signoff/modulator); COMMIT names the commit that the
 run checked. The first table holds every row of the specification and the project's own rows at every
 corner, slow mode then fast mode where a row holds in both, from spec/values.csv. The second holds the
-model's fitted parameters at each corner, from each model run's command.log. The third holds DOUT's
+model's fitted parameters at each corner, from each model and replay run's command.log. The third holds DOUT's
 timing against CLK in each bitstream run, from its post script's log. Each table says where its
 figures come from.
 """
@@ -28,6 +28,7 @@ SOURCE = {
     "comparator_offset": "transistors, schematic, 30 mismatch samples",
     "power": "transistors, first integrator extracted",
     "model": "model, its parameters from block runs at the corner (first integrator extracted)",
+    "replay": "model against its own transistor replay, first integrator extracted",
 }
 SCHEMATIC = "transistors, schematic"
 
@@ -36,8 +37,9 @@ MODEL_PARAMETERS = [
     ("int1_s1_tau_ns", "first integrator's settling time constant, fast mode (ns)"),
     ("int1_s1_slew_v_per_us", "first integrator's differential slew rate, fast mode (V/us)"),
     ("int1_s1_clip_high_v", "OTA1 output clip level, differential (V)"),
-    ("int1_s1_hold_leak", "first integrator's loss at each chopper swap, share of y1"),
-    ("int1_s1_hold_decision_mv", "first integrator's loss at each chopper swap, per unit of decision (mV)"),
+    ("chop_loss_pct", "first integrator's loss at each chopper swap, model's 40-cycle run (% of y1)"),
+    ("replay.chop_loss_pct", "the same, fitted over the 297-cycle replay (% of y1)"),
+    ("chop_loss_decision_mv", "loss at each chopper swap per unit of decision, 40-cycle run (mV)"),
     ("int2_s1_loop_gain_db", "OTA2 loop gain in the integration phase, fast mode (dB)"),
     ("ota1_s0_sampled_white_uv_estimate", "OTA1 sampled white noise, slow mode, .noise estimate (uV rms)"),
     ("ota1_s0_noise_1k_nv_per_rthz_estimate", "OTA1 input noise at 1 kHz, slow mode, .noise estimate (nV/rtHz)"),
@@ -85,7 +87,6 @@ def row_sources():
             for spec in tomllib.load(handle).get("spec", []):
                 bench = spec["figure"].split(".")[0]
                 sources[spec["name"]] = SOURCE.get(bench, SCHEMATIC)
-    sources["model_agreement"] = "model against its own transistor replay, first integrator extracted"
     return sources
 
 
@@ -125,14 +126,17 @@ def main(folder, commit):
         rows.append([f"{name} ({unit})" if unit else name] + cells + [sources.get(name, "")])
     print(rst_table(["Row"] + CORNERS + ["From"], rows))
     print()
-    model = {}
-    for corner in CORNERS:
-        path = os.path.join(folder, "spec", "model", corner, "command.log")
-        if not os.path.exists(path):
-            continue
-        with open(path) as handle:
-            model[corner] = {key: float(value) for key, value in
-                             re.findall(r"^(\w+) = ([-+0-9.eE]+)$", handle.read(), re.MULTILINE)}
+    # a parameter named without a bench is the model bench's
+    model = defaultdict(dict)
+    for bench in ("model", "replay"):
+        for corner in CORNERS:
+            path = os.path.join(folder, "spec", bench, corner, "command.log")
+            if not os.path.exists(path):
+                continue
+            prefix = "" if bench == "model" else f"{bench}."
+            with open(path) as handle:
+                model[corner].update({prefix + key: float(value) for key, value in
+                                      re.findall(r"^(\w+) = ([-+0-9.eE]+)$", handle.read(), re.MULTILINE)})
     rows = []
     for key, words in MODEL_PARAMETERS:
         rows.append([words] + [fmt(model[c][key]) if c in model and key in model[c] else "" for c in CORNERS])

@@ -184,3 +184,46 @@ def test_sndr_code_reads_the_model_bitstream():
     assert isinstance(result, sndr.SpectrumResult)
     assert result.signal_dbfs == pytest.approx(-3.0, abs=0.1)
 
+
+
+def chopper_run(chi_levels, ch_levels, vdd=1.8, period=88.6e-9):
+    """P2A high from 0.45 to 0.95 of each cycle; CHI and CH held at the given level through each cycle."""
+    time, p2a, chi, ch = [], [], [], []
+    for k, (a, b) in enumerate(zip(chi_levels, ch_levels)):
+        start = k * period
+        for share, level in ((0.01, 0.0), (0.44, 0.0), (0.46, vdd), (0.94, vdd), (0.96, 0.0), (0.99, 0.0)):
+            time.append(start + share * period)
+            p2a.append(level)
+            chi.append(a)
+            ch.append(b)
+    return {"time": np.array(time), "p2a": np.array(p2a), "chi": np.array(chi), "ch": np.array(ch)}, vdd
+
+
+def test_chopper_phase_errors_counts_planted_disagreements():
+    ch = [1.8 * (k % 2) for k in range(20)]
+    chi = list(ch)
+    chi[3] = 1.8 - chi[3]
+    chi[11] = 1.8 - chi[11]
+    waves, vdd = chopper_run(chi, ch)
+    assert bench.chopper_phase_errors(waves, vdd) == (2, 20)
+    # the same with the roles of CHI and CH swapped
+    waves, vdd = chopper_run(ch, chi)
+    assert bench.chopper_phase_errors(waves, vdd) == (2, 20)
+
+
+def test_chopper_phase_errors_refuses_an_undecided_level():
+    ch = [1.8 * (k % 2) for k in range(10)]
+    chi = list(ch)
+    chi[5] = 0.95
+    waves, vdd = chopper_run(chi, ch)
+    from model import blocks
+    with pytest.raises(blocks.BlockError):
+        bench.chopper_phase_errors(waves, vdd)
+
+
+def test_chopping_pattern():
+    assert bench.is_chopped(np.array([1.0, -1.0, 1.0, -1.0])) == (True, 3)
+    assert bench.is_chopped(np.array([1.0, 1.0, 1.0])) == (False, 0)
+    from model import blocks
+    with pytest.raises(blocks.BlockError):
+        bench.is_chopped(np.array([1.0, -1.0, -1.0, 1.0]))
