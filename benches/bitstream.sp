@@ -7,8 +7,8 @@
 .csparam t0 = {t0}
 .csparam tclk = {tclk}
 
-* Q, CLK and DOUT at DOUT's load and the decision D for the capture's figures; y1 and y2 for the plots
-.save v(q) v(clk) v(dout) v(xdut.d) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+* capture, decision, choppers; y1 and y2 for the plots
+.save v(q) v(clk) v(dout) v(xdut.d) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.xint1.chi) v(xdut.ch)
 
 .control
 set num_threads=1
@@ -17,7 +17,7 @@ set wr_vecnames
 tran 1n $&tstop uic
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 let y2 = v(xdut.y2p) - v(xdut.y2n)
-wrdata bitstream.txt v(q) y1 y2 v(clk) v(dout) v(xdut.d)
+wrdata bitstream.txt v(q) y1 y2 v(clk) v(dout) v(xdut.d) v(xdut.xint1.chi) v(xdut.ch)
 echo "t0_s = $&t0"
 echo "tclk_s = $&tclk"
 .endc

@@ -1,21 +1,4 @@
-"""The bitstream bench's figures: the mean of the +-1 bitstream, DOUT's capture errors and its timing.
-
-DOUT changes a few ns after CLK's rise (P1 rises and the comparator strobes) and is taken by a
-flip-flop at CLK's falling edge, half a cycle from either change. So the flip-flop's output Q holds the
-decision of cycle k from CLK's fall in cycle k to CLK's fall in cycle k + 1, and Q read three quarters
-into cycle k (the middle of its P2) is the decision of cycle k itself. A flip-flop clocked at CLK's
-rise would hold the decision of cycle k - 1 there: against such a capture, the capture at the falling
-edge moves the sampled bit one cycle later, so `mean` averages the decisions of cycles 45 to 300, where
-a capture at the rise gives those of cycles 44 to 299.
-
-Figures:
-- mean: the +-1 bitstream as captured (Q three quarters into each cycle) over cycles 45 to 300.
-- dout_errors: cycles in which the captured bit differs from the loop's decision (below).
-- dout_change_earliest_ns, dout_change_latest_ns: DOUT's earliest and latest change after CLK's rise,
-  50 % crossings of both.
-- capture_setup_ns: the least time from DOUT's latest change to the capture edge (CLK's fall).
-- capture_hold_ns: the least time from the capture edge to DOUT's next change.
-"""
+"""Bitstream bench's figures: DOUT judged at its capture edge, the load's Q and the choppers' phase."""
 
 import os
 import re
@@ -25,9 +8,12 @@ import numpy as np
 
 FIRST_CYCLE = 45
 LAST_CYCLE = 300
+# the middle of P2, where the loop's decision and the choppers are read
 SAMPLE_PHASE = 0.75
-# Q is read again this long before the next capture edge, so a change of Q between two capture edges shows
-BEFORE_NEXT_CAPTURE = 2e-9
+# DOUT must hold its level this long either side of CLK's fall: the capture's setup and hold
+WINDOW = 2e-9
+# a 1 lies above this share of the supply, a 0 below one less it
+LEVEL = 0.9
 # a measured CLK edge may lie this far from the stimulus's nominal edge
 EDGE_TOLERANCE = 5e-9
 
@@ -56,6 +42,12 @@ def read_waveforms(path):
     return {name: data[:, index] for index, name in enumerate(header)}
 
 
+def require(waves, columns, name):
+    for column in columns:
+        if column not in waves:
+            raise BitstreamError(f"{name} lacks the {column} column")
+
+
 def logic_levels(levels, cycles, vdd, what):
     """1 above vdd / 2, 0 below; a level within 10 % of vdd of the threshold is undecided and fails."""
     levels = np.asarray(levels, dtype=float)
@@ -66,22 +58,9 @@ def logic_levels(levels, cycles, vdd, what):
     return (levels > vdd / 2).astype(int)
 
 
-def bitstream_mean(time, q, t0, period, vdd, first=FIRST_CYCLE, last=LAST_CYCLE):
-    """Sample q once a cycle, three quarters into cycle k, which spans t0 + (k - 1) T to t0 + k T.
-
-    A level above vdd / 2 is +1. A sample within 10 % of vdd of the threshold is undecided and fails.
-    """
-    cycles = np.arange(first, last + 1)
-    times = t0 + (cycles - 1 + SAMPLE_PHASE) * period
-    if times[-1] > time[-1] or times[0] < time[0]:
-        raise BitstreamError(f"the run ends at {time[-1]:.4g} s, before cycle {last} is sampled")
-    levels = np.interp(times, time, q)
-    undecided = np.abs(levels - vdd / 2) < 0.1 * vdd
-    if undecided.any():
-        cycle = cycles[np.argmax(undecided)]
-        raise BitstreamError(f"cycle {cycle} sits at {levels[np.argmax(undecided)]:.3f} V, neither 0 nor 1")
-    bits = np.where(levels > vdd / 2, 1.0, -1.0)
-    return float(bits.mean())
+def mid_p2(cycles, t0, period):
+    """Three quarters into cycle k, which spans t0 + (k - 1) T to t0 + k T."""
+    return t0 + (np.asarray(cycles) - 1 + SAMPLE_PHASE) * period
 
 
 def crossings(time, wave, level, direction=0):
@@ -113,32 +92,73 @@ def clock_edges(time, clk, t0, period, vdd):
     return rises, falls
 
 
-def dout_errors(time, clk, q, d, t0, period, vdd):
-    """Cycles whose captured bit differs from the loop's decision, and the cycles that were counted.
+def window_extremes(time, wave, starts, ends):
+    """Least and greatest of wave in each window: both ends interpolated, every time point strictly inside."""
+    at_start = np.interp(starts, time, wave)
+    at_end = np.interp(ends, time, wave)
+    low, high = np.minimum(at_start, at_end), np.maximum(at_start, at_end)
+    first = np.searchsorted(time, starts, side="right")
+    last = np.searchsorted(time, ends, side="left")
+    for index, (a, b) in enumerate(zip(first, last)):
+        if b > a:
+            low[index] = min(low[index], wave[a:b].min())
+            high[index] = max(high[index], wave[a:b].max())
+    return low, high
 
-    Cycle k starts at CLK's rise k; its decision is D three quarters into it, in the middle of its P2.
-    The capture of cycle k is the flip-flop's output after CLK's fall in cycle k: Q is read three
-    quarters into cycle k and again just before CLK's fall in cycle k + 1, and both reads must equal
-    the decision of cycle k. So cycle k's capture is compared with cycle k's decision, and a change of Q
-    at any other time than the capture edge counts too. Every cycle from cycle 1 (the first capture edge
-    of the run) counts whose second read still lies within the run. A level within 10 % of vdd of the
-    threshold at any read is undecided and fails.
+
+def dout_capture(time, clk, dout, d, t0, period, vdd):
+    """DOUT at each capture edge against the loop's decision: cycles, decisions, bits and window failures.
+
+    Cycle k starts at CLK's rise k; its decision is D in the middle of its P2, and DOUT holds it from a
+    few ns after that rise, so DOUT read at CLK's fall in cycle k is cycle k's bit. A cycle fails when
+    DOUT leaves the decision's level (above LEVEL vdd for a 1, below (1 - LEVEL) vdd for a 0) anywhere
+    from WINDOW before the fall to WINDOW after it. Every cycle whose window and decision lie in the run
+    counts; an undecided decision or bit at the fall stops the script.
     """
-    rises, falls = clock_edges(time, clk, t0, period, vdd)
-    cycles = np.arange(1, len(rises) + 1)
-    first_read = t0 + (cycles - 1 + SAMPLE_PHASE) * period
-    second_read = np.full(len(cycles), np.inf)
-    second_read[:-1] = falls[1:] - BEFORE_NEXT_CAPTURE
-    counted = second_read <= time[-1]
-    if not counted.any():
-        raise BitstreamError("the run holds no complete capture")
-    cycles, first_read, second_read = cycles[counted], first_read[counted], second_read[counted]
-    decision = logic_levels(np.interp(first_read, time, d), cycles, vdd, "decision of cycle")
-    held = logic_levels(np.interp(first_read, time, q), cycles, vdd, "capture of cycle")
-    kept = logic_levels(np.interp(second_read, time, q), cycles, vdd,
-                        "capture, read before the next edge, of cycle")
-    wrong = (held != decision) | (kept != decision)
-    return int(wrong.sum()), cycles
+    _, falls = clock_edges(time, clk, t0, period, vdd)
+    cycles = np.arange(1, len(falls) + 1)
+    inside = (falls + WINDOW <= time[-1]) & (mid_p2(cycles, t0, period) <= time[-1])
+    if not inside.any():
+        raise BitstreamError("the run holds no complete capture window")
+    cycles, falls = cycles[inside], falls[inside]
+    decision = logic_levels(np.interp(mid_p2(cycles, t0, period), time, d), cycles, vdd, "decision of cycle")
+    bits = logic_levels(np.interp(falls, time, dout), cycles, vdd, "DOUT at the capture edge of cycle")
+    low, high = window_extremes(time, dout, falls - WINDOW, falls + WINDOW)
+    wrong = np.where(decision == 1, low <= LEVEL * vdd, high >= (1 - LEVEL) * vdd)
+    return cycles, decision, bits, wrong
+
+
+def bitstream_mean(cycles, bits, first=FIRST_CYCLE, last=LAST_CYCLE):
+    """Mean of the +-1 bitstream over cycles first to last, from DOUT's bits at the capture edges."""
+    if cycles[0] > first or cycles[-1] < last:
+        raise BitstreamError(f"the run captures cycles {cycles[0]} to {cycles[-1]}, not {first} to {last}")
+    taken = (cycles >= first) & (cycles <= last)
+    return float(np.mean(2 * bits[taken] - 1))
+
+
+def load_q_wrong(time, q, cycles, decision, t0, period, vdd):
+    """Cycles in which the load's Q, three quarters into the cycle, differs from the cycle's decision.
+
+    The load takes DOUT at CLK's fall, so its Q holds cycle k's bit in the middle of P2 of cycle k.
+    """
+    held = logic_levels(np.interp(mid_p2(cycles, t0, period), time, q), cycles, vdd, "load's Q in cycle")
+    return cycles[held != decision]
+
+
+def chopper_phase_wrong(time, chi, ch, t0, period, vdd):
+    """Cycles in which the input chopper's CHI and the output chopper's CH differ in the middle of P2.
+
+    CHI changes at P2A's fall and CH at P1's next rise, so both stand still there. Every cycle from
+    cycle 1 whose middle of P2 lies in the run counts. Returns the wrong cycles and the count of cycles.
+    """
+    cycles = np.arange(1, int((time[-1] - t0) / period) + 2)
+    cycles = cycles[mid_p2(cycles, t0, period) <= time[-1]]
+    if len(cycles) == 0:
+        raise BitstreamError("the run holds no middle of P2")
+    at = mid_p2(cycles, t0, period)
+    input_side = logic_levels(np.interp(at, time, chi), cycles, vdd, "CHI in cycle")
+    output_side = logic_levels(np.interp(at, time, ch), cycles, vdd, "CH in cycle")
+    return cycles[input_side != output_side], len(cycles)
 
 
 def dout_timing(time, clk, dout, t0, period, vdd, last_cycle):
@@ -173,34 +193,66 @@ def dout_timing(time, clk, dout, t0, period, vdd, last_cycle):
     return float(delay.min()), float(delay.max()), float(min(setup)), float(min(hold))
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    with open(os.path.join(folder, "run.log")) as handle:
-        log_text = handle.read()
-    t0 = read_log_value(log_text, "t0_s")
-    period = read_log_value(log_text, "tclk_s")
-    waves = read_waveforms(os.path.join(folder, "bitstream.txt"))
-    for column in ("time", "v(q)", "v(clk)", "v(dout)", "v(xdut.d)"):
-        if column not in waves:
-            raise BitstreamError(f"bitstream.txt lacks the {column} column")
-    time = waves["time"]
-    mean = bitstream_mean(time, waves["v(q)"], t0, period, vdd)
-    errors, cycles = dout_errors(time, waves["v(clk)"], waves["v(q)"], waves["v(xdut.d)"], t0, period, vdd)
-    earliest, latest, setup, hold = dout_timing(time, waves["v(clk)"], waves["v(dout)"], t0, period, vdd,
-                                                int(cycles[-1]))
-    print(f"mean = {mean:.6f}")
-    print(f"dout_errors = {errors}")
+def listed(name, cycles):
+    """A line naming the cycles behind a count, printed only when there are some."""
+    if len(cycles):
+        print(f"{name} in cycles: {' '.join(str(int(cycle)) for cycle in cycles)}")
+
+
+def capture_figures(waves, t0, period, vdd, name):
+    """Print the capture's figures, the load's Q and DOUT's timing; return the captured cycles and bits."""
+    require(waves, ("time", "v(q)", "v(clk)", "v(dout)", "v(xdut.d)"), name)
+    time, clk, dout = waves["time"], waves["v(clk)"], waves["v(dout)"]
+    cycles, decision, bits, wrong = dout_capture(time, clk, dout, waves["v(xdut.d)"], t0, period, vdd)
+    load_wrong = load_q_wrong(time, waves["v(q)"], cycles, decision, t0, period, vdd)
+    earliest, latest, setup, hold = dout_timing(time, clk, dout, t0, period, vdd, int(cycles[-1]))
+    print(f"dout_errors = {int(wrong.sum())}")
+    listed("dout_errors", cycles[wrong])
+    print(f"dout_bit_mismatches = {int(np.sum(bits != decision))}")
     print(f"dout_cycles_counted = {len(cycles)}")
+    # the load's Q is no figure of the IP: the solver's step control does not watch its few-fC nodes
+    print(f"load_q_errors = {len(load_wrong)}")
+    listed("load_q_errors", load_wrong)
     print(f"dout_change_earliest_ns = {earliest * 1e9:.3f}")
     print(f"dout_change_latest_ns = {latest * 1e9:.3f}")
     print(f"capture_setup_ns = {setup * 1e9:.3f}")
     print(f"capture_hold_ns = {hold * 1e9:.3f}")
+    return cycles, bits
+
+
+def main(argv):
+    """The bitstream bench's post script; with a waveform file's path, the capture figures of that run."""
+    if argv:
+        path = argv[0]
+        with open(os.path.join(os.path.dirname(path), "run.log")) as handle:
+            log_text = handle.read()
+        vdd = read_log_value(log_text, "vdd_v")
+    else:
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        path = os.path.join(folder, "bitstream.txt")
+        with open(os.path.join(folder, "run.log")) as handle:
+            log_text = handle.read()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    t0 = read_log_value(log_text, "t0_s")
+    period = read_log_value(log_text, "tclk_s")
+    waves = read_waveforms(path)
+    name = os.path.basename(path)
+    if not argv:
+        require(waves, ("v(xdut.xint1.chi)", "v(xdut.ch)"), name)
+    cycles, bits = capture_figures(waves, t0, period, vdd, name)
+    if argv:
+        return
+    print(f"mean = {bitstream_mean(cycles, bits):.6f}")
+    chop_wrong, chop_count = chopper_phase_wrong(waves["time"], waves["v(xdut.xint1.chi)"], waves["v(xdut.ch)"],
+                                                 t0, period, vdd)
+    print(f"chopper_phase_errors = {len(chop_wrong)}")
+    listed("chopper_phase_errors", chop_wrong)
+    print(f"chopper_cycles_counted = {chop_count}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BitstreamError, OSError, KeyError, ValueError) as error:
         print(f"bitstream_mean: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,11 +1,9 @@
 * spectrum: whole modulator, -3 dBFS sine on an exact FFT bin, 8192 cycles after a 64-cycle warm-up
-* (make spectrum, outside CI). The tone sits on bin 13 of 8192 (17.92 kHz in fast mode): the SNDR code
-* gives the tone and DC six bins each side (the Kaiser window's main lobe), so bin 13 is the lowest whose
-* lobe clears DC's. Its 2nd harmonic (bin 26) lies in the 44.1 kHz band (bins 1 to 32); the 3rd (bin 39)
-* does not, and is read from the spectrum beyond the band, where quantization noise is high.
 
 .param nwarm = 64
 .param nfft = 8192
+* bin 13 (17.92 kHz in fast mode): the lowest whose Kaiser main lobe, six bins each side, clears DC's;
+* its 2nd harmonic (bin 26) lies in the 44.1 kHz band (bins 1 to 32), its 3rd (bin 39) beyond it
 .param kbin = 13
 .param amp = '10 ** (-3 / 20)'
 
@@ -21,8 +19,10 @@
 .csparam kbin = {kbin}
 .csparam fsig = {fsig}
 .csparam amp = {amp}
+.csparam vsupply = {vdd}
 
-.save v(q) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+* CLK and DOUT at DOUT's load, its Q and the decision D for the capture's check; y1 and y2 for the peaks
+.save v(q) v(clk) v(dout) v(xdut.d) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
 .control
 set num_threads=1
@@ -31,9 +31,10 @@ set wr_vecnames
 tran 1n $&tstop uic
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 let y2 = v(xdut.y2p) - v(xdut.y2n)
-wrdata spectrum.txt v(q) y1 y2
+wrdata spectrum.txt v(q) y1 y2 v(clk) v(dout) v(xdut.d)
 echo "t0_s = $&t0"
 echo "tclk_s = $&tclk"
+echo "vdd_v = $&vsupply"
 echo "nwarm = $&nwarm"
 echo "nfft = $&nfft"
 echo "kbin = $&kbin"
