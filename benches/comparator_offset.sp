@@ -1,33 +1,27 @@
 comparator_offset: input offset of one mismatch sample from an up and a down differential ramp
-* CLK at 11.2896 MHz from a pulse source through 50 ohm with the edges of clock_gen's loaded P1 at tt
-* (10-90 % 0.65 ns rising, 0.50 ns falling, so linear ramps of 0.81 and 0.63 ns); strobe at each rise.
-* Each input from a source through 2.2 kohm with a 1.4 pF MIM cap to ground, OTA2's output in P1 as in
-* the comparator bench.
-* The differential input holds -20 mV for two cycles, ramps to +20 mV over 80 cycles (0.5 mV a cycle),
-* and back to -20 mV over 80 cycles: +-20 mV is over seven times the offset's sigma, and a step of 0.5 mV
-* reads each threshold to +-0.25 mV (0.14 mV rms), small against a sigma near 2.6 mV, in half the run
-* time of 0.25 mV steps. The threshold of each ramp is the midpoint of the inputs at the
-* last strobe before D flips and at the strobe that flips it; the offset is the mean of the two,
-* which cancels hysteresis and the lag of the input RC. Without a flip on each ramp, or with D not low
-* at the start, high at the top and low at the end, the run prints no offset.
 
 .param fclk = 11.2896e6
 .param tp = {1/fclk}
 .param vcm = 0.9
+* edges of clock_gen's loaded P1 at tt (10-90 % 0.65 ns rising, 0.50 ns falling)
 .param trr = 0.81n
 .param trf = 0.63n
-.param vlo = -20m
-.param vhi = 20m
-.param nramp = 80
+* +-10 mV at 0.5 mV a cycle: about twice the largest of the 30 samples' offsets (5.25 mV at tt)
+.param vlo = -10m
+.param vhi = 10m
+.param nramp = 40
 
 xdut vdd 0 clk inp inn d db dout comparator
 
 vvdd vdd 0 {vdd}
+* CLK through 50 ohm, strobe at each rise
 vclk clks 0 pulse(0 {vdd} {tp/2} {trr} {trf} {tp/2-trr} {tp})
 rclk clks clk 50
 
+* two cycles at vlo, up to vhi over nramp cycles, back over nramp cycles
 vsp sp 0 pwl(0 {vcm+vlo/2} {(2.25)*tp} {vcm+vlo/2} {(2.25+nramp)*tp} {vcm+vhi/2} {(2.25+2*nramp)*tp} {vcm+vlo/2})
 vsn sn 0 pwl(0 {vcm-vlo/2} {(2.25)*tp} {vcm-vlo/2} {(2.25+nramp)*tp} {vcm-vhi/2} {(2.25+2*nramp)*tp} {vcm-vlo/2})
+* OTA2's output in P1, as in the comparator bench
 rsp sp inp 2.2k
 rsn sn inn 2.2k
 xcp inp 0 sky130_fd_pr__cap_mim_m3_1 W=26.08 L=26.08 MF=1 m=1
@@ -98,6 +92,8 @@ if valid > 0
   meas tran vupb find vin at=$&tsb
   meas tran vdna find vin at=$&tsc
   meas tran vdnb find vin at=$&tsd
+  * each threshold midway between the strobes either side of the flip; their mean cancels hysteresis
+  * and the input RC's lag
   let thup = (vupa + vupb)/2
   let thdn = (vdna + vdnb)/2
   let threshold_up_mv = thup*1e3

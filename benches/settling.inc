@@ -1,20 +1,14 @@
-* Shared netlist of the settling benches (settling, settling_leak): clock generator, decision, input,
-* references and the second integrator as the load. The deck instantiates the first integrator as xint1.
-
-* Warm-up cycles 1 to 21 hold the input at zero with the decision high in the odd cycles, so y1 steps by
-* 0.25 V each cycle and comes back near 0 V after cycle 21. Cycles 22 and 23 set where the largest step
-* starts: low then high leaves y1 near 0 V; high twice leaves it near -0.5 V, the worst start, because the
-* integration's first kick runs against the step and drives OTA1 past its swing. The run checks the start.
-* Cycle 24 takes +FS with D low: y1 steps by 0.5 V. The clock stops after its 24th high phase, so P2 of
-* cycle 24 goes on for 300 ns and y1 reaches its own final value there; the 38 ns reading comes from the
-* same waveform. The transient runs once from each start and int1_settling takes the worse error.
+* Settling sequence shared by the settling benches; the deck instantiates the first integrator as xint1.
 
 .param fclk = '5.6448e6 * (1 + speed)'
 .param tclk = '1 / fclk'
 .param tramp = 0.5u
 .param t0 = 1u
+* cycle 24 takes +FS with D low, a step of 0.5 V; the clock then stops, so its P2 runs on for 300 ns
+* to y1's own final value, and the 38 ns reading comes from the same waveform
 .param ncycle = 24
-* decision in cycle 22: 0 leaves y1 near 0 V before cycle 24, 1 near -0.5 V
+* decision in cycle 22: 0 leaves y1 near 0 V before cycle 24, 1 near -0.5 V, the worst start, where
+* the integration's first kick runs against the step and drives OTA1 past its swing
 .param d22 = 0
 .param tm = 't0 + (ncycle - 1) * tclk'
 .param tstop = 'tm + 0.5 * tclk + 300n'
@@ -46,8 +40,16 @@ rd dd d 1k
 rdb ddb db 1k
 
 * input: zero, then +FS from the middle of P2 of cycle 23
-vinp vinps 0 pwl(0 0.9 'tm - 0.25 * tclk' 0.9 'tm - 0.25 * tclk + 1n' 1.4)
-vinn vinns 0 pwl(0 0.9 'tm - 0.25 * tclk' 0.9 'tm - 0.25 * tclk + 1n' 0.4)
+vinp vinp0 0 pwl(0 0.9 'tm - 0.25 * tclk' 0.9 'tm - 0.25 * tclk + 1n' 1.4)
+vinn vinn0 0 pwl(0 0.9 'tm - 0.25 * tclk' 0.9 'tm - 0.25 * tclk + 1n' 0.4)
+* warm-up servo, cycles 1 to 19: the input x = 2 (T - y1), within full scale, halves y1's distance to
+* T = 0.25 V before a high decision and 0 V before a low one, so y1 leaves cycle 21 at 0 V whatever
+* state the supply's ramp left on Ci1 (the choppers may come up out of step before the first P2A fall)
+.param tservo = 't0 + 18.75 * tclk'
+vservo servo 0 pwl(0 1 'tservo' 1 'tservo + 1n' 0)
+bx servo_x 0 v = 'v(servo) * max(-1, min(1, 2 * (0.25 * v(d) / {vdd} - v(y1p) + v(y1n))))'
+bxp vinps vinp0 v = '0.5 * v(servo_x)'
+bxn vinns vinn0 v = '-0.5 * v(servo_x)'
 rinp vinps vinp 100
 rinn vinns vinn 100
 
