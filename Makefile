@@ -11,7 +11,7 @@ CORNER ?= tt
 DRAWN := ota1 int1_network
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlists layout sim check test clean crossings spectrum dout-capture
+.PHONY: netlists layout sim check test clean crossings spectrum dout-capture solver-trial
 
 netlists: $(NETLISTS) build/netlists/int1_network_lvs.spice
 
@@ -76,28 +76,69 @@ build/crossings/%.log: | netlists layout build/crossings/int1_network_probe.spic
 	signoff sim benches/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
 	  --out build/crossings/$* > $@ 2>&1; echo "signoff sim exit status $$?" >> $@
 
-# transistor spectrum, outside CI (about three hours on one core): the whole modulator at tt in the fast mode,
-# the first integrator extracted, a -3 dBFS sine on bin 13 of 8192 cycles (benches/spectrum.sp); the
-# bitstream goes through the SNDR code (scripts/spectrum_report.py), results in build/spectrum/report.txt
+# transistor spectrum, outside CI (about three hours on one core): DOUT at each capture edge through the
+# SNDR code; a DOUT window error fails the target after its report
 spectrum: netlists layout
 	@mkdir -p build/spectrum
 	signoff sim benches/spectrum.toml spectrum --corner tt --at speed=1 --out build/spectrum/run \
 	  > build/spectrum/sim.log 2>&1 || { tail -20 build/spectrum/sim.log; exit 1; }
-	python3 scripts/spectrum_report.py build/spectrum/run/spec/spectrum/tt_speed_1.0 | tee build/spectrum/report.txt
+	python3 scripts/spectrum_report.py build/spectrum/run/spec/spectrum/tt_speed_1.0 > build/spectrum/report.txt; \
+	  status=$$?; cat build/spectrum/report.txt; exit $$status
 
 # DOUT's capture, outside CI (a few minutes on one core): the first 80 cycles of the transistor spectrum's
-# stimulus, saving the DOUT load's internal nodes and every time point (benches/dout_capture.sp); the
-# run's log lists each cycle whose output changed in the half cycle after CLK's rise, the edge that does
-# not capture, and each captured bit that differs from the loop's decision; either fails the target
+# stimulus with every time point (benches/dout_capture.sp); a DOUT window error or a DOUT bit other than
+# the decision fails the target; the load's changes are listed for information
+DOUT_CAPTURE_RUN := build/dout_capture/run/spec/dout_capture/tt_chgtol_fc_10.0_speed_1.0_tmax_ns_1.0
 dout-capture: netlists layout
 	@mkdir -p build/dout_capture
 	signoff sim benches/dout_capture.toml dout_capture --corner tt --at speed=1 --at tmax_ns=1 --at chgtol_fc=10 \
 	  --out build/dout_capture/run > build/dout_capture/sim.log 2>&1 || { tail -20 build/dout_capture/sim.log; exit 1; }
-	grep -E '^(cycle |changes_after_|bit_mismatches|undecided_cycles|time_points)' \
-	  build/dout_capture/run/spec/dout_capture/tt_chgtol_fc_10.0_speed_1.0_tmax_ns_1.0/run.log | tee build/dout_capture/report.txt
-	@awk '/^changes_after_rise = 0$$/ { a = 1 } /^bit_mismatches = 0$$/ { b = 1 } /^undecided_cycles = 0$$/ { c = 1 } \
-	  END { exit !(a && b && c) }' build/dout_capture/report.txt || \
-	  { echo "DOUT's capture failed: a change after CLK's rise, a wrong bit or an undecided cycle"; exit 1; }
+	grep -E '^(cycle |load_changes_after_|time_points)' $(DOUT_CAPTURE_RUN)/run.log > build/dout_capture/report.txt
+	python3 benches/bitstream_mean.py $(DOUT_CAPTURE_RUN)/dout_capture.txt >> build/dout_capture/report.txt; \
+	  status=$$?; cat build/dout_capture/report.txt; exit $$status
+	@awk '/^dout_errors = 0$$/ { a = 1 } /^dout_bit_mismatches = 0$$/ { b = 1 } END { exit !(a && b) }' \
+	  build/dout_capture/report.txt || { echo "DOUT's capture failed: a window error or a wrong bit"; exit 1; }
+
+# solver admission trial, outside CI (make -j5 solver-trial, about two hours): the whole modulator for 101 cycles at
+# tt, DC input +0.3 FS (benches/solver_trial.sp), one run folder per setting; a reference with tight numerics, the
+# stock run and each candidate in the fast mode, then the stock run and KLU settings in the slow mode for their time;
+# the comparison (scripts/solver_trial.py) in build/solver_trial/report.txt. NAME: solver, step limit, charge floor
+SOLVER_FAST := stock klu_1ns klu_2ns klu_4ns klu_2ns_chg1 klu_4ns_chg1 klu_8ns_chg1 klu_16ns_chg1 \
+  klu_4ns_chg3 klu_8ns_chg3 klu_16ns_chg3 klu_4ns_chg01
+SOLVER_SLOW := slow_stock slow_klu_4ns slow_klu_8ns slow_klu_8ns_chg1 slow_klu_16ns_chg3
+solver_reference := speed=1 tmax_ns=0.25 chgtol_fc=0.1 reltol=1e-4 klu=0
+solver_stock := speed=1 tmax_ns=1 chgtol_fc=10 reltol=1e-3 klu=0
+solver_slow_stock := speed=0 tmax_ns=1 chgtol_fc=10 reltol=1e-3 klu=0
+solver_klu_1ns := speed=1 tmax_ns=1 chgtol_fc=10 reltol=1e-3 klu=1
+solver_klu_2ns := speed=1 tmax_ns=2 chgtol_fc=10 reltol=1e-3 klu=1
+solver_klu_4ns := speed=1 tmax_ns=4 chgtol_fc=10 reltol=1e-3 klu=1
+solver_klu_2ns_chg1 := speed=1 tmax_ns=2 chgtol_fc=1 reltol=1e-3 klu=1
+solver_klu_4ns_chg1 := speed=1 tmax_ns=4 chgtol_fc=1 reltol=1e-3 klu=1
+solver_klu_8ns_chg1 := speed=1 tmax_ns=8 chgtol_fc=1 reltol=1e-3 klu=1
+solver_klu_16ns_chg1 := speed=1 tmax_ns=16 chgtol_fc=1 reltol=1e-3 klu=1
+solver_klu_4ns_chg3 := speed=1 tmax_ns=4 chgtol_fc=3 reltol=1e-3 klu=1
+solver_klu_8ns_chg3 := speed=1 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1
+solver_klu_16ns_chg3 := speed=1 tmax_ns=16 chgtol_fc=3 reltol=1e-3 klu=1
+solver_klu_4ns_chg01 := speed=1 tmax_ns=4 chgtol_fc=0.1 reltol=1e-3 klu=1
+solver_slow_klu_4ns := speed=0 tmax_ns=4 chgtol_fc=10 reltol=1e-3 klu=1
+solver_slow_klu_8ns := speed=0 tmax_ns=8 chgtol_fc=10 reltol=1e-3 klu=1
+solver_slow_klu_8ns_chg1 := speed=0 tmax_ns=8 chgtol_fc=1 reltol=1e-3 klu=1
+solver_slow_klu_16ns_chg3 := speed=0 tmax_ns=16 chgtol_fc=3 reltol=1e-3 klu=1
+
+solver-trial: $(patsubst %,build/solver_trial/%.log,reference $(SOLVER_FAST) $(SOLVER_SLOW))
+	python3 scripts/solver_trial.py --reference build/solver_trial/reference --stock build/solver_trial/stock \
+	  $(patsubst %,build/solver_trial/%,$(filter-out stock,$(SOLVER_FAST))) > build/solver_trial/report.txt
+	python3 scripts/solver_trial.py --reference build/solver_trial/slow_stock --stock build/solver_trial/slow_stock \
+	  $(patsubst %,build/solver_trial/%,$(filter-out slow_stock,$(SOLVER_SLOW))) >> build/solver_trial/report.txt
+	cat build/solver_trial/report.txt
+
+# one setting, its own run folder; a failed run leaves its log as NAME.failed
+build/solver_trial/%.log: benches/solver_trial.sp benches/solver_trial.toml | netlists layout
+	@mkdir -p build/solver_trial
+	rm -rf build/solver_trial/$*
+	signoff sim benches/solver_trial.toml solver_trial --corner tt $(solver_$*:%=--at %) --out build/solver_trial/$* \
+	  > build/solver_trial/$*.failed 2>&1 || { tail -20 build/solver_trial/$*.failed; exit 1; }
+	mv build/solver_trial/$*.failed $@
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 .param xin = 0.3
 .param tstop = 't0 + 301 * tclk'
 .include benches/modulator_stimulus.inc
+.include benches/modulator_solver.inc
 .csparam tstop = {tstop}
 .csparam t0 = {t0}
 .csparam tclk = {tclk}
@@ -14,7 +15,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n $&tstop uic
+tran 1n $&tstop 0 $&tmax uic
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 let y2 = v(xdut.y2p) - v(xdut.y2n)
 wrdata bitstream.txt v(q) y1 y2 v(clk) v(dout) v(xdut.d) v(xdut.xint1.chi) v(xdut.ch)

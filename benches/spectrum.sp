@@ -8,6 +8,7 @@
 .param amp = '10 ** (-3 / 20)'
 
 .include benches/modulator_sine.inc
+.include benches/modulator_solver.inc
 
 .param fsig = 'kbin * fclk / nfft'
 .param tstop = 't0 + (nwarm + nfft + 1) * tclk'
@@ -28,7 +29,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n $&tstop uic
+tran 1n $&tstop 0 $&tmax uic
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 let y2 = v(xdut.y2p) - v(xdut.y2n)
 wrdata spectrum.txt v(q) y1 y2 v(clk) v(dout) v(xdut.d)

@@ -4,6 +4,5 @@
 
 * KLU in place of Sparse 1.3: admitted for the settling bench, whose figures came out identical to
 * every printed digit at tt in the fast mode (first integrator extracted) with 15 % less analysis time.
-* Not admitted for the whole-modulator decks: there the same change moved y1 at the strobes by up to
-* 0.28 mV before cycle 204 and the bitstream from cycle 204 on (design notes, run time).
+* The whole-modulator decks take their own, benches/modulator_solver.inc.
 .options klu

@@ -274,14 +274,70 @@ The capture target read a run folder of the wrong name
    (``tt_chgtol_fc_10.0_speed_1.0_tmax_ns_1.0``), not in the order given on the command line. Fix: the
    target reads that folder.
 
-The model bench not split in two
-   The replay (about 6 to 17 minutes a corner) and the block decks with the SNDR runs (about a minute)
-   were to be two benches, ``model`` and ``replay``, so that a planted fault on an SNDR row reruns
-   only the short one. The locked row model_agreement reads its figure as ``model.int1_rms_pct``, and
-   the locked SNDR rows read ``model.sndr_22k_db`` and ``model.sndr_44k_db``, so all of them must come
-   from the bench named ``model``; a bench named ``replay`` could not feed the locked row. The replay
-   stays in ``model``, and the fault on the SNDR rows (``bias_tail_diode_whole_tail``) reruns it at
-   four corners. A split needs the locked figure renamed.
+The model bench split from the replay
+   The replay (about 6 to 17 minutes a corner) and the block decks with the SNDR runs were one bench,
+   because the locked row model_agreement read its figure from the bench named ``model``; so the planted
+   fault on ``sndr_22k`` reran the replay at four corners. Once the lock named ``replay.int1_rms_pct``,
+   the bench split in two. ``model`` runs the block decks and a whole-modulator run of its own of 40
+   cycles in the fast mode (``model/decks/chop_loss.sp``, -6 dBFS at fs/32), from whose sampling phases
+   from cycle 12 on it fits the chopper-swap loss, the integration time and the chopping pattern. In
+   the first run of the short deck at tt, cycles 12 to 39 (28 phases) gave -0.0044 %, against -0.0048 %
+   over the replay's cycles 25 to 297 in the CI run of 665c24d. ``replay`` runs only the block deck
+   that its equation uses (OTA1 in its integrator in the fast mode) and the 297-cycle replay, and fits
+   the loss over the whole replay, as before; the row ``chop_swap_loss`` reads that fit.
+
+DOUT's load is not a figure of the IP
+   The bitstream runs first counted ``dout_errors`` from the output Q of the kit flip-flop that loads
+   DOUT. That count judged the load, not the IP. ngspice's step control leaves out nodes whose charge
+   lies under its floor of 10 fC, and the cell's internal nodes hold a few fC. So a long step across a
+   clock edge can leave the cell with a bit that the real cell would not take (two notes under Model).
+   ``dout_errors`` now judges DOUT itself: in each cycle DOUT must stay above 90 % of VDD for a 1 or
+   below 10 % for a 0 from 2 ns before CLK's fall to 2 ns after it, the window of the capture's setup
+   and hold. The mean of the bitstream reads DOUT at CLK's fall, so it counts the same bits. The load
+   stays on DOUT, and the bench prints the cycles in which its Q differs from the decision as
+   ``load_q_errors``, a figure with no row. In one bitstream run at tt in the fast mode (first
+   integrator extracted) ``dout_errors`` was 0 and ``load_q_errors`` 2, in cycles 131 and 300: in
+   cycle 131 Q took the new bit at CLK's fall and went back 0.55 ns later, and in cycle 300 it did not
+   follow DOUT. Both cycles lie in the mean's cycles 45 to 300, so the mean read from DOUT is 0.2969
+   where the load's Q gave 0.3125.
+
+The offset bench's ramps far wider than the offsets
+   Symptom: ``comparator_offset`` took 41 to 53 s a sample in CI for ramps of +-20 mV at 0.5 mV a
+   cycle, while the 30 samples' offsets at tt lie between -5.00 and +5.25 mV (thresholds -5.14 to
+   +5.36 mV). Fix: the ramps span +-10 mV, about twice the largest offset, still at 0.5 mV a cycle
+   (40 cycles each way); a sample beyond the span prints no offset and its run fails. -10 mV lies on
+   the old ramp's grid, so every strobe sees the same input as before. Against the +-20 mV deck, 30
+   samples at tt, three at a time on a machine shared with other runs: the largest change of a
+   sample's offset 0.13 uV, sigma 2.624181 mV against 2.624195 mV, 50 to 66 s a sample against 72
+   to 125 s (25 against 45 CPU minutes in all). The model's nominal-offset run already used these
+   lines; its substitution (``COMPARATOR_RAMP`` in ``model/blocks.py``) now leaves them as they are.
+
+The settling bench's start at the cold, high-supply crossing
+   Symptom: at ss_hivdd_cold_lowrc (ss, 1.89 V, -40 C, low passives) the settling bench stopped with
+   "y1 started at -0.928792 V, not near -0.5 V", so int1_settling, gate_nonoverlap and
+   settling_final_value had no figure there; the same crossing had met before the input chopper took
+   its clocks from ``chop_retime``. Cause: the bench, not the circuit. Its warm-up counted on the state
+   that the supply's ramp leaves: the run starts with every node at 0 V (uic) and CLK low for 1 us, so
+   the integrator sits in P2. At tt the clock divider and ``chop_retime`` come up in step, the first P2
+   integrates D low and y1 sits at +0.25 V, so the alternating decisions bring it to 0 V after cycle
+   21. At the crossing they come up apart (CHI high, CH low): until the first P2A fall OTA1 runs with
+   its feedback inverted, y1 rails at -1.86 V with the summing nodes at 0 and 1.6 V, and y1 then runs
+   0.43 V below tt's path, -0.42 V after cycle 21 and -0.93 V at the start of the step. With CLK
+   running the first P2A fall puts the choppers in step, and the loop takes any start state. Fix: in
+   cycles 1 to 19 the bench's input is a servo, x = 2 (T - y1) within full scale, with T = 0.25 V
+   before a high decision and 0 V before a low one, which halves y1's distance to its path each cycle;
+   from P2 of cycle 19 the input is zero as before. Runs (``signoff sim``, fast mode, first integrator
+   extracted), before and after: error from 0 V 0.00615003 % to 0.00612955 % at tt, 0.00266116 to
+   0.00266123 % at ss_cold, 0.00828692 to 0.00828682 % at ss_hot, 0.00552728 to 0.00532653 % at
+   ff_cold, where the start moved most (2.7 to 0.3 mV); from -0.5 V 0.000199 to 0.000195 % at tt,
+   0.00114 to 0.00100 % at ss_cold, 0.00386 % at ss_hot and 0.00004 to 0.00005 % at ff_cold;
+   non-overlap (1.132, 1.5, 1.534, 0.836 ns), P2A's high time and the summing nodes' extremes (within
+   0.07 mV) unchanged, drift at most 3e-8 % (2e-5 % at ss_cold before). The largest change is 2 ppm of
+   the step, at ff_cold. At the crossings: y1 starts at +0.27 mV and -0.5023 V at ss_hivdd_cold_lowrc,
+   error 0.0049 % (0.0004 % from -0.5 V), non-overlap 1.145 ns, drift 0; at ff_lovdd_hot_highrc
+   0.0137 %, 1.073 ns, drift 0. ``settling_leak``, on the same sequence: 23.9 ppm between the sides at
+   ss_hivdd_cold_lowrc and 2.5 ppm at ff_lovdd_hot_highrc, against 23.2 and 2.3 ppm in the last
+   crossings table.
 
 Model
 -----

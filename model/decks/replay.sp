@@ -4,6 +4,7 @@
 .param amp = '10 ** (-3 / 20)'
 
 .include benches/modulator_sine.inc
+.include benches/modulator_solver.inc
 
 .param fsig = 'fclk / 256'
 .param ncycle = 297
@@ -21,7 +22,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n $&tstop uic
+tran 1n $&tstop 0 $&tmax uic
 let x = v(vinp) - v(vinn)
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 let d = v(xdut.d)
