@@ -105,7 +105,7 @@ dout-capture: netlists layout
 # the comparison (scripts/solver_trial.py) in build/solver_trial/report.txt. NAME: solver, step limit, charge floor
 SOLVER_FAST := stock klu_1ns klu_2ns klu_4ns klu_2ns_chg1 klu_4ns_chg1 klu_8ns_chg1 klu_16ns_chg1 \
   klu_4ns_chg3 klu_8ns_chg3 klu_16ns_chg3 klu_4ns_chg01
-SOLVER_SLOW := slow_stock slow_klu_4ns slow_klu_8ns slow_klu_8ns_chg1 slow_klu_16ns_chg3
+SOLVER_SLOW := slow_stock slow_klu_4ns slow_klu_8ns slow_klu_8ns_chg1 slow_klu_8ns_chg3 slow_klu_16ns_chg3
 solver_reference := speed=1 tmax_ns=0.25 chgtol_fc=0.1 reltol=1e-4 klu=0
 solver_stock := speed=1 tmax_ns=1 chgtol_fc=10 reltol=1e-3 klu=0
 solver_slow_stock := speed=0 tmax_ns=1 chgtol_fc=10 reltol=1e-3 klu=0
@@ -123,6 +123,7 @@ solver_klu_4ns_chg01 := speed=1 tmax_ns=4 chgtol_fc=0.1 reltol=1e-3 klu=1
 solver_slow_klu_4ns := speed=0 tmax_ns=4 chgtol_fc=10 reltol=1e-3 klu=1
 solver_slow_klu_8ns := speed=0 tmax_ns=8 chgtol_fc=10 reltol=1e-3 klu=1
 solver_slow_klu_8ns_chg1 := speed=0 tmax_ns=8 chgtol_fc=1 reltol=1e-3 klu=1
+solver_slow_klu_8ns_chg3 := speed=0 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1
 solver_slow_klu_16ns_chg3 := speed=0 tmax_ns=16 chgtol_fc=3 reltol=1e-3 klu=1
 
 solver-trial: $(patsubst %,build/solver_trial/%.log,reference $(SOLVER_FAST) $(SOLVER_SLOW))

@@ -266,7 +266,9 @@ The KLU solver, measured and not adopted
    ngspice 45 here is built with KLU but uses Sparse 1.3 unless a deck says ``.options klu``. On 60
    cycles of the model's replay at ff_cold, with the same load, KLU took 210 s against Sparse's 285 s.
    Not adopted in this version: a new solver changes every whole-modulator trajectory (the loop is
-   chaotic, so the bitstream parts after some cycles) and every figure would need its run again.
+   chaotic, so the bitstream parts after some cycles) and every figure would need its run again. The
+   solver trial below later admitted KLU with a 3 fC charge floor against a reference run with tight
+   numerics.
 
 The capture target read a run folder of the wrong name
    Symptom: ``make dout-capture`` failed with no report although its run showed no early capture.
@@ -338,6 +340,92 @@ The settling bench's start at the cold, high-supply crossing
    0.0137 %, 1.073 ns, drift 0. ``settling_leak``, on the same sequence: 23.9 ppm between the sides at
    ss_hivdd_cold_lowrc and 2.5 ppm at ff_lovdd_hot_highrc, against 23.2 and 2.3 ppm in the last
    crossings table.
+
+The solver admission trial of the whole-modulator decks
+   What was run: each setting of ``make solver-trial`` by its own command, ``signoff sim
+   benches/solver_trial.toml solver_trial --corner tt`` with ``--at`` speed, tmax_ns, chgtol_fc,
+   reltol and klu, one run folder each under ``build/solver_trial/``, five at a time. ``make
+   solver-trial`` then wrote the report (``scripts/solver_trial.py``). The timing repeats used the same
+   command with other folders. The deck is the bitstream stimulus (+0.3 FS DC, supply ramp, first
+   integrator extracted) for 101 cycles. ``option klu`` in ``.control`` before ``tran`` selects KLU:
+   the log then says "Using KLU as Direct Linear Solver" where a Sparse run says "Using SPARSE 1.3 as
+   Direct Linear Solver", and the script refuses a run whose log and ``klu`` parameter disagree. The
+   reference is Sparse 1.3 with reltol 1e-4, chgtol 0.1 fC and a 0.25 ns limit, fast mode. y1 and y2
+   are read at each run's own strobe (P1's rise through VDD/2, interpolated), D three quarters into
+   each cycle. The stock run parts from the reference at cycle 47, as in the earlier trial, so the
+   window is cycles 20 to 46 and the bounds are 0.693 mV (1.5 times the stock run's 0.462 mV) for y1
+   and 2 mV (the cap; 1.5 times 3.336 mV is more) for y2. The earlier trial's stock distances (0.130
+   and 1.332 mV) were not reproduced. The result: KLU alone and KLU at 2 or 4 ns miss the y2 bound,
+   as does the stock run itself. Every candidate with a charge floor of 1 or 3 fC keeps the
+   reference's decisions from cycle 4 to 101 and passes.
+
+   ====================  ========  =======  =======  =======  ========  =======  =========  ========
+   Run                   Parts at  dy1 mV   dy2 mV   Points   Rejected  Time s   Ratio      Admitted
+   ====================  ========  =======  =======  =======  ========  =======  =========  ========
+   reference             \-        \-       \-       141,671  45,237    3,262    \-         \-
+   stock, 1 ns, 10 fC    47        0.462    3.336    19,080   3,370     466-582  1          no
+   KLU, 1 ns, 10 fC      47        0.462    3.336    19,080   3,372     419      0.87 A     no
+   KLU, 2 ns, 10 fC      47        0.515    3.408    14,890   3,430     398      0.83 A     no
+   KLU, 4 ns, 10 fC      47        0.374    3.176    13,095   3,507     335      0.70 A     no
+   KLU, 2 ns, 1 fC       none      0.128    0.989    24,044   7,698     550      1.09 B     yes
+   KLU, 4 ns, 1 fC       none      0.120    0.964    22,352   7,841     555      1.10 B     yes
+   KLU, 8 ns, 1 fC       none      0.128    1.190    21,626   7,741     544      1.08 B     yes
+   KLU, 16 ns, 1 fC      none      0.125    0.913    21,409   7,715     523      1.03 C     yes
+   KLU, 4 ns, 3 fC       none      0.284    1.822    18,154   6,273     466      0.91 C     yes
+   KLU, 8 ns, 3 fC       none      0.279    1.484    17,482   6,283     421      0.83 C     yes
+   KLU, 16 ns, 3 fC      1         0.254    1.466    17,250   6,247     444      0.95 D     yes
+   KLU, 4 ns, 0.1 fC     none      0.048    0.287    34,025   12,487    592      about 1.4  yes
+   ====================  ========  =======  =======  =======  ========  =======  =========  ========
+
+   Points are accepted time points; the time is ngspice's transient analysis time. The machine ran
+   other work beside these runs, so a time is only compared with a stock run started in the same
+   batch (A to D): the stock run took 481, 504, 510 and 466 s in them (582 s in the first batch,
+   with KLU at 2 and 4 ns). KLU at 8 ns and 3 fC took 430 s in batch D as well (0.92). The run at
+   0.1 fC had no stock run in its batch; it took 1.27 times the 1 fC runs beside it.
+
+   Cause of the stock run's miss: its P1 rises 50 to 150 ps before the reference's (mostly 145 ps),
+   and y2 falls by about 4 mV (y1 by 90 mV) within 0.3 ns of P1's rise, as Cs2 joins y1 and the
+   comparator strobes, so a read at the strobe measures the edge's timing. 1 ns before each strobe
+   the stock run lies only 0.25 mV (y1) and 1.78 mV (y2) from the reference. The clock generator's
+   internal nodes hold less charge than the 10 fC floor, so their edges are not under step control,
+   as with DOUT's load. In the window P1's rise lies within 70 ps of the reference's at 1 fC and
+   within 50 ps at 3 fC. Over cycles 20 to 101, 1 ns before each strobe, y2 then stays within 0.94 mV
+   (1 fC) and 1.17 mV (3 fC) of the reference, where the stock run had drifted 1.78 mV by cycle 46.
+   At the strobe, past the window, the 3 fC runs reach 2.03 mV (8 ns) and 2.65 mV (4 ns) in y2, over
+   the cap, and the 1 fC runs at most 1.53 mV. The floor doubles the rejected steps, and the longer
+   step limit wins that back only at 3 fC.
+
+   The 16 ns limit takes another start: during the supply ramp the comparator powers up with D high
+   where every other run has it low, so the first three decisions differ and the two runs join from
+   cycle 4. The window starts at cycle 20, so the test admits it, but its start-up is not the
+   reference's.
+
+   Fastest admitted: KLU, an 8 ns limit and a charge floor of 3 fC, at 0.83 and 0.92 of the stock
+   run's time in two batches. For the decks: ``.options klu chgtol=3e-15`` and ``tran 1n $&tstop 0
+   8n uic``. Its margin is thin past the window (above). The 1 fC settings are the closer ones, but
+   none of them is faster than the stock run. The whole-modulator decks take it through
+   ``benches/modulator_solver.inc``, and the README's CI run shows every row with it.
+
+   Slow mode (speed=0, 101 cycles), against a slow-mode stock run (27,978 points, 3,335 rejected;
+   718 s in the first batch, 669 s alone, 514 s in batch D); no reference, so for information:
+
+   ====================  ========  =======  =======  =======  ========  ======
+   Run                   Parts at  dy1 mV   dy2 mV   Points   Rejected  Time s
+   ====================  ========  =======  =======  =======  ========  ======
+   KLU, 4 ns, 10 fC      87        0.490    1.517    15,106   3,357     526
+   KLU, 8 ns, 10 fC      none      0.483    1.802    13,410   3,502     481
+   KLU, 8 ns, 1 fC       56        0.478    4.928    22,669   7,798     570
+   KLU, 8 ns, 3 fC       56        0.578    4.186    18,537   6,347     387
+   KLU, 16 ns, 3 fC      1         197      180      17,798   6,298     445
+   ====================  ========  =======  =======  =======  ========  ======
+
+   The distances run over cycles 20 to the cycle before each run parts from cycle 20 on. KLU at 16 ns
+   and 3 fC, twice the fast mode's limit, took 0.87 of the slow stock run's time in batch D, but it
+   powers up with D high like the fast 16 ns run. Its decisions differ in cycles 1 to 3, agree from
+   cycle 4 to 45, and y1 lies up to 197 mV from the stock run's, so it cannot be compared. KLU at 8 ns
+   and 3 fC powers up as the stock run does, and took 387 s in a batch of its own. The 1 and 3 fC
+   runs lie 4 to 5 mV from the slow stock run in y2. That is the size of the fast stock run's own
+   miss (3.3 mV), so it measures the stock run more than the candidates.
 
 Model
 -----
@@ -463,7 +551,8 @@ Whole-modulator runs: no solver change met the stated tolerances
    more accurate one, so bit-for-bit agreement measures identical arithmetic, not accuracy. Not
    adopted: every change; the whole-modulator decks keep Sparse 1.3 and ``tran 1n``. A statistical
    criterion (the mean, the model's agreement) would be needed to admit one. The bitstream mean was
-   0.29688 in every one of these runs.
+   0.29688 in every one of these runs. The admission test against a reference with tight numerics (the solver
+   trial, below) replaced this bit-for-bit comparison.
 
 The settling bench's 50 ps step from start to end
    Symptom: the bench took 451 s a run at tt (68,460 time points a transient), almost all of it in the
@@ -476,3 +565,9 @@ The settling bench's 50 ps step from start to end
    against 0.0002108 %, the drift and the non-overlap the same, the summing nodes' extremes within
    0.19 mV and y1 at the start within 0.13 mV; 84 s a run. The run first failed its own end check,
    ending 1.8 ps short of its end time; the check now allows 1 ns.
+
+   The slow-mode decks take twice the fast mode's limit, 16 ns, as the architecture allows for half
+   the clock and half the OTA currents. That run powers up with the comparator's other state, which
+   the slow-mode rows, read from cycle 45 on, do not see; the README's CI run shows them met at every
+   corner. KLU at 8 ns and 3 fC keeps the stock run's power-up and is the choice if a slow-mode row
+   ever turns on the first cycles.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the specification and the
 plan. Findings DR-1 to DR-8 came from that first round. A second reading of the plan and the
 specification gave cases R2-1 to R2-3, a review of the first circuit gave R3-1 to R3-6, and a review
-of the signed-off modulator gave R4-1 to R4-5. Each finding is listed with the bench and figure that
+of the signed-off modulator gave R4-1 to R4-5, and a review of the verification plan, the canceller's
+logic and CI time gave R5-1 to R5-5. Each finding is listed with the bench and figure that
 show it handled, and its state. Figures name the run that made them in the README's results table.
 
 .. list-table::
@@ -191,8 +192,8 @@ show it handled, and its state. Figures name the run that made them in the READM
        chopper now has its own clocks from ``chop_retime``, retimed to P2A's fall, so it swaps while the
        summing nodes are equal, 2.0 to 3.7 ns before the output chopper (design notes). The model fits
        the loss from its replay's sampling phases.
-     - ``model``: row ``chop_swap_loss`` (fitted loss within +-0.1 % at every corner),
-       ``chop_loss_pct``; ``clock_gen``: ``chi_lead_ns``, ``chi_done_before_p1_ns``. Fixed.
+     - ``replay``: row ``chop_swap_loss`` (fitted loss within +-0.1 % at every corner),
+       ``chop_loss_pct``; ``model``: the same fit on its 40-cycle run; ``clock_gen``: ``chi_lead_ns``, ``chi_done_before_p1_ns``. Fixed.
    * - R4-3
      - ``.ci/run`` took 65 minutes and 324 CPU minutes, with no room for the cascade's runs; the
        model ran a second whole-modulator run (``chop_loss``), its planted fault reran the model at four
@@ -202,10 +203,10 @@ show it handled, and its state. Figures name the run that made them in the READM
        the settling bench takes 50 ps steps only where it reads, with KLU; the comparator offset ramp
        takes 0.5 mV a cycle; ``int1_decision_swapped`` is aimed at the single tt run of
        ``bitstream_mean_typical``. Solver changes for the whole-modulator runs were measured and none
-       met the stated tolerances (design notes). The split of the model into a short ``model`` bench
-       and a ``replay`` bench is not made: the locked row ``model_agreement`` reads
-       ``model.int1_rms_pct``, so the replay must stay in the bench named ``model``, and the planted
-       fault on the SNDR rows reruns the replay at four corners.
+       met the bit-for-bit tolerances first stated (design notes). Once the lock named
+       ``replay.int1_rms_pct``, the model split into a short ``model`` bench and a ``replay`` bench, so
+       the planted fault on the SNDR rows reruns only ``model``; R5-3's admission test then admitted a
+       solver setting.
      - The CI run's times in the README; ``ci_time``, ``bitstream_run_time`` and ``replay_run_time``
        in ``signoff/pending`` with their figures. Open.
    * - R4-4
@@ -220,3 +221,38 @@ show it handled, and its state. Figures name the run that made them in the READM
      - minor
      - Left as it is; a preamplifier or neutralisation would cut more.
      - ``comparator``: ``kickback_mv``; ``comparator_kickback`` in ``signoff/pending``. Listed.
+   * - R5-1
+     - Stage 2's devices stay in the netlist of the slow-mode runs with CASCADE low and cost time
+       although they are off, so the slow-mode ff_cold bitstream run would pass 20 minutes.
+     - serious
+     - Time the ff_cold bitstream run in both modes and the ff_cold replay with stage 2 before it enters
+       the CI runs, each against 20 minutes, after an admitted solver setting.
+     - Stage 2 is not built (``cascade_mode`` in ``signoff/pending``). Open.
+   * - R5-2
+     - CI's CPU time would pass what a 2-core machine finishes in 120 minutes once stage 2 is in.
+     - serious
+     - The replay is its own bench, so the planted fault on ``sndr_22k`` reruns only ``model`` (block
+       decks and a 40-cycle run); the comparator offset ramps span +-10 mV; the whole-modulator decks
+       take the admitted solver setting (R5-3).
+     - The README's CI time and CPU minutes of a clean-clone run; ``ci_time`` in ``signoff/pending``.
+       Built; the time is not met on this machine (README).
+   * - R5-3
+     - The admission test first written for a solver setting rejected every setting and favoured the
+       coarsest.
+     - serious
+     - A fixed window from cycle 20 to the last cycle before the stock run parts from a reference with
+       tight numerics; the candidate keeps the reference's decisions and stays within 1.5 times the
+       stock run's distance or 0.5 mV, and never over 2 mV. ``make solver-trial`` runs it with
+       ``benches/solver_trial.sp`` and ``scripts/solver_trial.py``.
+     - The design notes' table; KLU with a 3 fC charge floor and an 8 ns step limit (16 ns in the
+       slow mode) adopted. Built.
+   * - R5-4
+     - The exact check of the canceller's words ran past the end of the recorded replay.
+     - serious
+     - ``y_mismatches`` is counted in the fast-mode bitstream runs over Y[45] to Y[300].
+     - The canceller is not built (``cascade_mode``). Open.
+   * - R5-5
+     - The canceller's output becomes valid later after reset than the plan said.
+     - minor
+     - Y is held at 0 until its first valid word, at the sixth fall after release.
+     - The canceller is not built (``cascade_mode``). Open.

@@ -199,6 +199,7 @@ def report(ref, stock, results, last):
     else:
         out.append(f"window: cycles {FIRST_CYCLE} to {last}")
     out.append(f"pre1, pre2: largest |dy1|, |dy2| {PRE * 1e9:g} ns before each strobe, information only")
+    out.append("ratio: analysis time against the stock run's, fair only for runs started together")
     head = (f"{'run':<18} {'solver':<6} {'tmax_ns':>7} {'reltol':>7} {'chgtol_fc':>9} {'parts':>5} {'to':>4} "
             f"{'mism':>4} {'dy1_mV':>7} {'dy2_mV':>7} {'b1_mV':>6} {'b2_mV':>6} {'points':>7} {'rejected':>8} "
             f"{'time_s':>8} {'ratio':>5} {'pre1_mV':>7} {'pre2_mV':>7} admitted")
