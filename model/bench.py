@@ -106,13 +106,14 @@ def is_chopped(chop):
                             "a pattern that the model does not hold")
 
 
-def chopper_phase_errors(waves, vdd):
+def chopper_phase_errors(waves, vdd, t0):
     """Integration phases in which the input chopper's CHI and the output chopper's CH disagree.
 
-    Both are read in the middle of every P2A high phase of the run; a level within 10 % of vdd of the
-    threshold fails."""
+    Both are read in the middle of every P2A high phase that starts after t0, the first clock edge, so
+    the supply's ramp is left out; a level within 10 % of vdd of the threshold fails."""
     time = waves["time"]
     rise = blocks.crossings(time, waves["p2a"], vdd / 2, True)
+    rise = rise[rise > t0]
     fall = blocks.crossings(time, waves["p2a"], vdd / 2, False)
     middles = [(t + fall[fall > t][0]) / 2 for t in rise if np.any(fall > t)]
     if not middles:
@@ -208,7 +209,7 @@ def main():
     rec, period_fast = run_samples(values, waves, env["vdd"], 2)
     loss = params.hold_fit(values, waves, env["vdd"], blocks.crossings, CHOP_FIRST_CYCLE, CHOP_LEAST_PHASES)
     chopped, _ = is_chopped(rec["chop"])
-    phase_errors, _ = chopper_phase_errors(waves, env["vdd"])
+    phase_errors, _ = chopper_phase_errors(waves, env["vdd"], values["t0_s"])
     t_int_fast = float(np.min(rec["t_int"]))
 
     c1, c2 = capacitors(env, ota[("ota1", 1)])

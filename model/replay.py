@@ -27,7 +27,7 @@ def main():
     # the chopper-swap loss over the whole replay, which the model's first integrator then carries
     loss = params.hold_fit(values, waves, env["vdd"], blocks.crossings)
     chopped, toggles = is_chopped(rec["chop"])
-    phase_errors, phases = chopper_phase_errors(waves, env["vdd"])
+    phase_errors, phases = chopper_phase_errors(waves, env["vdd"], values["t0_s"])
 
     c1, _ = capacitors(env, ota1)
     int1 = first_integrator(ota1, c1, float(np.min(rec["t_int"])), loss)

@@ -205,10 +205,10 @@ def test_chopper_phase_errors_counts_planted_disagreements():
     chi[3] = 1.8 - chi[3]
     chi[11] = 1.8 - chi[11]
     waves, vdd = chopper_run(chi, ch)
-    assert bench.chopper_phase_errors(waves, vdd) == (2, 20)
+    assert bench.chopper_phase_errors(waves, vdd, -1.0) == (2, 20)
     # the same with the roles of CHI and CH swapped
     waves, vdd = chopper_run(ch, chi)
-    assert bench.chopper_phase_errors(waves, vdd) == (2, 20)
+    assert bench.chopper_phase_errors(waves, vdd, -1.0) == (2, 20)
 
 
 def test_chopper_phase_errors_refuses_an_undecided_level():
@@ -218,7 +218,7 @@ def test_chopper_phase_errors_refuses_an_undecided_level():
     waves, vdd = chopper_run(chi, ch)
     from model import blocks
     with pytest.raises(blocks.BlockError):
-        bench.chopper_phase_errors(waves, vdd)
+        bench.chopper_phase_errors(waves, vdd, -1.0)
 
 
 def test_chopping_pattern():
@@ -227,3 +227,13 @@ def test_chopping_pattern():
     from model import blocks
     with pytest.raises(blocks.BlockError):
         bench.is_chopped(np.array([1.0, -1.0, -1.0, 1.0]))
+
+
+def test_chopper_phase_errors_leaves_out_the_supply_ramp():
+    # a phase before t0 with CHI undecided, as during the supply's ramp, is not read
+    ch = [1.8 * (k % 2) for k in range(10)]
+    chi = list(ch)
+    chi[0] = 0.95
+    waves, vdd = chopper_run(chi, ch)
+    period = 88.6e-9
+    assert bench.chopper_phase_errors(waves, vdd, 0.9 * period) == (0, 9)
