@@ -1,4 +1,4 @@
 * Solver of the whole-modulator decks, admitted by the solver trial (design notes); never with .noise
 .options klu chgtol=3e-15
-* largest step: 8 ns in the fast mode, twice that in the slow mode, whose clock and OTA currents are half
-.csparam tmax = {8e-9 * (2 - speed)}
+* largest step 8 ns in both modes: at 16 ns the slow mode's comparator changed state within one step
+.csparam tmax = 8e-9

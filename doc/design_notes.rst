@@ -566,8 +566,14 @@ The settling bench's 50 ps step from start to end
    0.19 mV and y1 at the start within 0.13 mV; 84 s a run. The run first failed its own end check,
    ending 1.8 ps short of its end time; the check now allows 1 ns.
 
-   The slow-mode decks take twice the fast mode's limit, 16 ns, as the architecture allows for half
-   the clock and half the OTA currents. That run powers up with the comparator's other state, which
-   the slow-mode rows, read from cycle 45 on, do not see; the README's CI run shows them met at every
-   corner. KLU at 8 ns and 3 fC keeps the stock run's power-up and is the choice if a slow-mode row
-   ever turns on the first cycles.
+A slow-mode step of 16 ns that let the comparator decide early
+   Symptom: the slow-mode decks first took twice the fast mode's limit, 16 ns, as the architecture
+   allows for half the clock and half the OTA currents. In the clean-clone CI run of 5a3354b every
+   row was met with it, but the tt slow-mode bitstream run printed DOUT's latest change 176.8 ns after
+   CLK's rise: in cycle 171 a 16 ns step ended 0.03 ns before CLK's rise, and in the next step of
+   0.25 ns, with CLK at 0.44 V and P1 still low, D and DOUT fell to the new decision, a nanosecond or
+   more before the comparator is strobed. The trial's 16 ns runs had also powered up with the
+   comparator in its other state. Cause: the step control, as with the kit flip-flop, does not watch
+   the comparator's latch nodes over a long step, so the latch may settle inside the step. Fix: 8 ns
+   in both modes, which keeps the stock run's power-up; the fast-mode runs at 8 ns showed DOUT's
+   changes 2.9 to 6.1 ns after CLK's rise at every corner. One attempt.

@@ -35,8 +35,8 @@ def main():
     axes[0].set_ylabel("y1 (V)")
     axes[1].plot(cycles, waves["y2"][keep], linewidth=0.8, color="tab:orange")
     axes[1].set_ylabel("y2 (V)")
-    axes[2].plot(cycles, waves["v(q)"][keep], linewidth=0.8, color="tab:green")
-    axes[2].set_ylabel("DOUT FF (V)")
+    axes[2].plot(cycles, waves["v(dout)"][keep], linewidth=0.8, color="tab:green")
+    axes[2].set_ylabel("DOUT (V)")
     axes[2].set_xlabel("clock cycle")
     for axis in axes:
         axis.grid(alpha=0.3)
