@@ -50,8 +50,8 @@ Three kinds of figure, each named as such:
 
 - **model**: the Python model in ``model/`` (numpy, scipy, numba). SNDR and dynamic range need records
   far longer than a transistor run in CI can make, so they come from the model. At each corner the
-  model bench simulates the blocks on transistors with its own decks, takes every parameter from them,
-  and checks itself against a 256-cycle whole-modulator transistor run (the replay).
+  model bench simulates the blocks on transistors with its own decks and takes every parameter from
+  them, and the replay bench checks the model against a 256-cycle whole-modulator transistor run.
 - **extracted**: transistor runs in which the first integrator's two drawn cells (``ota1`` and
   ``int1_network``) are the C-only extractions of their layouts and every other block its schematic.
 - **schematic**: transistor runs of schematics, with junction areas and estimated wire loads.
@@ -59,10 +59,12 @@ Three kinds of figure, each named as such:
 Noise in a clocked circuit is not simulated by ngspice in transient; every noise figure is an estimate
 from .noise with the clocks held, and says so.
 
-Unless a line names another run, every figure comes from one run: ``signoff run`` on
-``signoff/modulator.toml`` and ``signoff/integrator1.toml`` in the clean-clone CI run (``bash .ci/run``
-with an empty HOME) of commit 665c24d on 2026-12-23. The tables of every row and of the model's
-parameters are written from that run's folder by ``scripts/datasheet_tables.py``.
+The main figures come from ``signoff run`` on ``signoff/modulator.toml`` and
+``signoff/integrator1.toml`` in the clean-clone CI run (``bash .ci/run`` with an empty HOME) of commit
+5a3354b on 2026-12-23; the model's figures at ss_hot, which that run did not give (README), from
+``signoff sim`` of ``model`` and ``replay`` at ss_hot on commit 777dee0. The tables of every row and of
+the model's parameters further down were written by ``scripts/datasheet_tables.py`` from the CI run of
+commit 665c24d and are not yet renewed.
 
 Main figures
 ------------
@@ -70,17 +72,17 @@ Main figures
 ====================================================== =============== ================= ================
 Figure                                                 Limit           Worst corner      From
 ====================================================== =============== ================= ================
-SNDR, 22.05 kHz band, -3 dBFS at 1.419 kHz, slow mode  at least 80 dB  84.3 dB (tt)      model
-SNDR, 44.1 kHz band, -3 dBFS at 1.419 kHz, fast mode   at least 72 dB  84.1 dB (ss_hot)  model
-Dynamic range, 22.05 kHz band (stretch)                at least 88 dB  88.8 dB (ss_hot)  model
-Model against transistors, y1 rms over 256 cycles      at most 2 %     1.29 % (ff_cold)  model, extracted
-First integrator's loss at each chopper swap           at most 0.1 %   -0.0073 % (ff_c.) model, extracted
-Mean of the bitstream at +0.3 FS, both modes           0.275 to 0.325  0.3125 (tt, ff)   extracted
+SNDR, 22.05 kHz band, -3 dBFS at 1.419 kHz, slow mode  at least 80 dB  83.6 dB (tt)      model
+SNDR, 44.1 kHz band, -3 dBFS at 1.419 kHz, fast mode   at least 72 dB  83.6 dB (ss_cold) model
+Dynamic range, 22.05 kHz band (stretch)                at least 88 dB  89.0 dB (ss_hot)  model
+Model against transistors, y1 rms over 256 cycles      at most 2 %     1.31 % (ff_cold)  model, extracted
+First integrator's loss at each chopper swap           at most 0.1 %   -0.0079 % (ff_c.) model, extracted
+Mean of the bitstream at +0.3 FS, both modes           0.275 to 0.325  0.3047 (tt, ss_c) extracted
 Settling of the largest step at 38 ns, fast mode       at most 0.1 %   0.0083 % (ss_hot) extracted
 Supply power, fast mode, tt                            at most 3.6 mW  1.91 mW           extracted
 Supply power, slow mode, tt                            (same limit)    0.98 mW           extracted
 Comparator offset, sigma of 30 samples (stretch)       at most 10 mV   2.62 mV (tt)      schematic
-Captured bits that differ from the decisions (unmet)   0 in 300        3 (ff_cold, slow) extracted
+DOUT off its level within 2 ns of the capture edge     0 in 301        0                 extracted
 ====================================================== =============== ================= ================
 
 Supply power counts VDD's current with IBIAS (sunk from the bias block's diode) and without the
@@ -97,12 +99,12 @@ then holds for a cycle, so take it at CLK's falling edge, about half a cycle fro
 benches do so with the kit's falling-edge flip-flop ``sky130_fd_sc_hd__dfrtn_1`` (reset tied off).
 The table at the end of the next section gives, for each bitstream run (300 cycles, extracted): DOUT's
 earliest and latest change after CLK's rise (50 % crossings), the setup margin (DOUT's latest change to
-the falling edge) and the hold margin (the falling edge to DOUT's next change), and the bits that the
-flip-flop took wrong. DOUT changes 2.7 to 6.5 ns after CLK's rise at every corner, which leaves at
-least 37.8 ns of setup and 47.2 ns of hold in the fast mode. The wrong bits are the simulated
-flip-flop's, not DOUT's (design notes, "A kit latch flipped by itself inside one long step"): a latch
-of the kit cell changes state within one solver step while DOUT is steady; the row ``dout_errors`` is
-listed as unmet with that cause.
+the falling edge) and the hold margin (the falling edge to DOUT's next change), and ``dout_errors``,
+the cycles in which DOUT left its decision's level (over 90 % or under 10 % of VDD) within 2 ns of
+CLK's fall. In the CI run DOUT changed 2.9 to 6.1 ns after CLK's rise in every fast-mode run, which
+leaves at least 38.1 ns of setup and 47.2 ns of hold, and dout_errors was 0 in all eight runs. The load's own output is printed as ``load_q_errors`` and is no
+figure of the IP: the solver's step control does not watch its few-fC internal nodes (design notes,
+"DOUT's load is not a figure of the IP").
 
 Swing at -3 dBFS (model, differential peaks over a 2^17-cycle record): y1 0.77 to 0.81 V and y2 0.70
 to 0.83 V over the four corners and both modes, against OTA clip levels of about +-1.8 V differential.
@@ -194,11 +196,13 @@ Limits of this version
 
 - Take DOUT at CLK's falling edge (DOUT's timing, above). The transistor spectrum with that capture
   is not yet rerun.
-- In a whole-modulator simulation, ngspice's default step control can let a kit flip-flop's latch
-  change state within one long step (design notes); a bit so lost shows in ``dout_errors``.
+- In a whole-modulator simulation, ngspice's step control can let a kit flip-flop's latch change state
+  within one long step (design notes); so the benches judge DOUT itself at its capture edge, and the
+  load's output is printed for information only.
 - The comparator's isolation switches cut its kick on y2 by only about 10 % (review finding R3-1);
   decisions, decision time and offset hold.
 - A whole-modulator transistor run takes over DR-8's 10 minutes on one core at ff_cold with all cores
-  busy (``signoff/pending``).
+  busy (``signoff/pending``); on the machine of the run above every whole-modulator run took longer
+  than that.
 - Only the first integrator is drawn; the second integrator, the clock generator, the comparator and
   the bias are schematics.

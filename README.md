@@ -25,18 +25,22 @@ VREF = VREFP - VREFN = 1 V; full scale is 2 V peak-to-peak differential.
 
 All figures below come from one run: `signoff run` on `signoff/integrator1.toml` and
 `signoff/modulator.toml` in the CI run (`bash .ci/run` on a clean clone with an empty HOME, a copy of
-the shared documents beside it) of commit 665c24d on 2026-12-23, unless a line names another run.
+the shared documents beside it) of commit 5a3354b on 2026-12-23, unless a line names another run.
 Corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
 85 C) and ff_cold (1.89 V, -40 C). Where a row holds in both modes, a cell gives the slow mode
 (5.6448 MHz) then the fast mode (11.2896 MHz). `doc/datasheet.rst` holds the same figures for a user
 of the IP, with every row, the model's parameters and DOUT's timing at every corner.
 
-In that run `integrator1` ended in SIGNOFF PASS and `modulator` in SIGNOFF OPEN: every row of the
-specification was met at every corner, the stretch rows too, and all four planted faults were caught;
-the one row not met is the project's own `dout_errors` (below), which stands in `signoff/pending`
-with its best figure after three recorded attempts. An earlier clean-clone run of 47af151, the same
-circuit and benches before that row was listed, gave the same figures. Later commits change only
-documents and were not run through CI again.
+In that run `integrator1` ended in SIGNOFF PASS and `modulator` in SIGNOFF FAIL. Every row that gave
+a value was met at every corner, `dout_errors` and `chopper_phase_errors` too. At ss_hot the `model`
+and `replay` benches stopped with no figure: their new count of the choppers' phases read an
+integration phase during the supply's ramp, where CHI sits between the levels, and refused it. So
+the model's rows had no value at ss_hot, and the planted fault on `sndr_22k` could not be counted.
+Commit 777dee0 counts only the phases after the first clock edge; `signoff sim` of `model` and
+`replay` at ss_hot on it gave the ss_hot cells marked (*) below, and the same count on the CI run's
+own ff_cold replay waveforms gives 0 where the CI run printed 1 (the ramp's phase). Commit 96ba872
+then set the slow mode's step limit to 8 ns, as in the fast mode (design notes); the slow-mode
+bitstream figures below ran at 16 ns. Neither change went through a whole CI run in this version.
 
 The first integrator is drawn: `layout/ota1.tcl` and `layout/int1_network.tcl` draw its two cells,
 and every whole-modulator, settling and OTA1 loop run simulates their C-only extractions, with the
@@ -46,20 +50,20 @@ other blocks on their schematics. "Extracted" below means exactly that.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
-| bitstream_mean_typical: mean of the bitstream, +0.3 FS DC, fast mode | 0.275 to 0.325 | 0.3125 | | | | extracted |
-| bitstream_mean, both modes | 0.275 to 0.325 | 0.3047 / 0.3125 | 0.2969 / 0.3047 | 0.2969 / 0.2969 | 0.3047 / 0.3125 | extracted |
-| int1_settling: error at 38 ns, largest step from y1 near 0 V and near -0.5 V, worse of the two, fast mode (%) | at most 0.1 | 0.0062 | 0.0027 | 0.0083 | 0.0055 | extracted |
+| bitstream_mean_typical: mean of the bitstream, +0.3 FS DC, fast mode | 0.275 to 0.325 | 0.2969 | | | | extracted |
+| bitstream_mean, both modes | 0.275 to 0.325 | 0.3047 / 0.2969 | 0.2969 / 0.3047 | 0.2969 / 0.2969 | 0.2969 / 0.3047 | extracted |
+| int1_settling: error at 38 ns, largest step from y1 near 0 V and near -0.5 V, worse of the two, fast mode (%) | at most 0.1 | 0.0061 | 0.0027 | 0.0083 | 0.0053 | extracted |
 | ota1_pm_integration (deg) | at least 55 | 82.0 / 82.8 | 82.1 / 82.7 | 83.2 / 84.7 | 80.7 / 81.0 | extracted |
 | ota1_pm_sampling (deg) | at least 55 | 76.2 / 76.1 | 78.0 / 77.7 | 77.7 / 78.4 | 74.8 / 74.1 | extracted |
 | ota1_cm_pm (deg) | at least 45 | 91.1 / 91.4 | 91.3 / 91.6 | 91.4 / 92.1 | 91.2 / 91.0 | extracted |
-| ota2_pm_integration (deg) | at least 55 | 88.0 / 89.6 | 90.3 / 93.3 | 89.7 / 92.1 | 86.7 / 87.8 | schematic |
-| ota2_pm_sampling (deg) | at least 55 | 76.8 / 76.4 | 77.5 / 76.8 | 77.8 / 77.6 | 75.4 / 74.8 | schematic |
+| ota2_pm_integration (deg) | at least 55 | 88.0 / 89.6 | 90.3 / 93.3 | 89.7 / 92.1 | 86.7 / 87.7 | schematic |
+| ota2_pm_sampling (deg) | at least 55 | 76.8 / 76.4 | 77.5 / 76.8 | 77.8 / 77.5 | 75.4 / 74.8 | schematic |
 | ota2_cm_pm (deg) | at least 45 | 90.0 / 90.0 | 90.5 / 90.4 | 90.0 / 90.1 | 90.2 / 90.1 | schematic |
 | power_fast: supply power, fast mode, references excluded (mW) | at most 3.6 | 1.91 | | | | extracted |
-| sndr_22k: -3 dBFS at 1.419 kHz, 22.05 kHz band, slow mode (dB) | at least 80 | 84.3 | 84.6 | 85.1 | 84.4 | model |
-| sndr_44k: -3 dBFS at 1.419 kHz, 44.1 kHz band, fast mode (dB) | at least 72 | 85.0 | 84.7 | 84.1 | 84.3 | model |
-| model_agreement: y1, model against the transistor replay, rms over 256 cycles (% of VREF) | at most 2 | 0.87 | 0.65 | 0.54 | 1.29 | model, extracted |
-| dynamic_range_22k, stretch (dB) | at least 88 | 90.2 | 90.4 | 88.8 | 90.4 | model |
+| sndr_22k: -3 dBFS at 1.419 kHz, 22.05 kHz band, slow mode (dB) | at least 80 | 83.6 | 85.3 | 84.8 (*) | 84.2 | model |
+| sndr_44k: -3 dBFS at 1.419 kHz, 44.1 kHz band, fast mode (dB) | at least 72 | 84.0 | 83.6 | 83.7 (*) | 84.2 | model |
+| model_agreement: y1, model against the transistor replay, rms over 256 cycles (% of VREF) | at most 2 | 0.86 | 0.63 | 0.51 (*) | 1.31 | model, extracted |
+| dynamic_range_22k, stretch (dB) | at least 88 | 89.5 | 90.4 | 89.0 (*) | 90.9 | model |
 | comparator_offset_sigma, stretch, 30 samples (mV) | at most 10 | 2.62 | | | | schematic, mismatch |
 
 ### The drawn cells (`signoff/integrator1.toml`, kind analog): SIGNOFF PASS
@@ -87,7 +91,7 @@ The pictures are made by `doc/plot_layout.py` from the GDS that `make layout` wr
 ### The project's own rows
 
 These hold the architecture's block budgets and cases from the design reviews (R2-3, R3-2, R4-1,
-R4-2).
+R4-2, and the solver trial of R5-3).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|---|
@@ -101,19 +105,19 @@ R4-2).
 | comparator_decision: +-1 mV (ns) | at most 5 | 1.73 | 2.33 | 2.22 | 1.33 | schematic |
 | comparator_wrong_decisions | 0 | 0 | 0 | 0 | 0 | schematic |
 | gate_nonoverlap: at the first integrator's switch gates, fast mode (ns) | at least 0.5 | 1.13 | 1.50 | 1.53 | 0.84 | extracted |
-| settling_final_value: drift of the final value, fast mode (%) | at most 0.01 | 0 | 0.00002 | 0 | 0 | extracted |
+| settling_final_value: drift of the final value, fast mode (%) | at most 0.01 | 0 | 0 | 0 | 0 | extracted |
 | power_slow: supply power, slow mode, references excluded, held to the fast mode's limit (mW) | at most 3.6 | 0.98 | | | | extracted |
-| chop_swap_loss: the first integrator's loss at each chopper swap, fitted from the replay (%) | -0.1 to 0.1 | -0.0048 | -0.0061 | -0.0045 | -0.0073 | model, extracted |
-| dout_errors: captured bits that differ from the loop's decisions, 300 cycles (**unmet**, listed) | 0 | 1 / 2 | 0 / 0 | 0 / 0 | 3 / 2 | extracted |
+| chop_swap_loss: the first integrator's loss at each chopper swap, fitted over the replay (%) | -0.1 to 0.1 | -0.0055 | -0.0064 | -0.0048 (*) | -0.0079 | model, extracted |
+| the same loss, fitted by the `model` bench on its 40-cycle run (%, no row) | | -0.0051 | -0.0074 | -0.0048 (*) | -0.0072 | model, extracted |
+| dout_errors: cycles in which DOUT leaves its decision's level within 2 ns of CLK's fall, 301 cycles | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
+| chopper_phase_errors: cycles in which CHI and CH disagree in the middle of P2, 301 cycles | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted |
+| chopper_phase_errors_replay: the same over the replay's 297 integration phases | 0 | 0 | 0 | 0 (*) | 0 (see above) | extracted |
 
-`dout_errors` is the one row not met. Each wrong bit is the bench's DOUT load, the kit's falling-edge
-flip-flop, taking or losing a bit within one solver step of 0.3 to 1 ns across a CLK edge while DOUT
-has been steady for about 40 ns; ngspice's step control does not watch the cell's internal nodes,
-which hold a few fC (design notes). The loop's decisions and DOUT itself are right: DOUT changes 2.7 to
-6.5 ns after CLK's rise at every corner, 37.8 ns or more before the capture edge and 47.2 ns or more
-after it (the datasheet's DOUT timing table). Three recorded attempts (the falling-edge capture, a
-charge floor of 1e-16, 0.1 ns breakpoints over CLK's edges) are in the design notes; the row stands in
-`signoff/pending` with its best figure.
+Every bitstream run also prints `load_q_errors`, the cycles in which the kit flip-flop that loads DOUT
+holds another bit than the decision: 0 in all eight runs of the CI run. It is no figure of the IP
+(design notes). DOUT changes 2.9 to 6.1 ns after CLK's rise in the fast mode at every corner, which
+leaves at least 38.1 ns of setup and 47.2 ns of hold at the capture edge (the datasheet's DOUT timing
+table).
 
 ### Other figures the benches print
 
@@ -147,8 +151,8 @@ is now under the plan's 260 pV^2 at every corner.
 
 ![y1, y2 and DOUT over the last 40 cycles of the tt, fast-mode bitstream run](doc/bitstream_tt.png)
 
-The plot is made by `doc/plot_bitstream.py` from the tt, fast-mode bitstream run of the CI run above;
-its last cycle shows one of the flip-flop's two wrong bits at tt (`dout_errors`).
+The plot is made by `doc/plot_bitstream.py` from the tt, fast-mode bitstream run of the CI run above,
+with DOUT itself in its lowest panel.
 
 ### The model
 
@@ -160,17 +164,21 @@ kT/C of every sampling capacitor at the corner's temperature, OTA1's white and f
 chopping sign, OTA2's noise, the comparator's offset, the capacitors as extracted with the kit's MIM
 matching, and the first integrator's loss at each chopper swap (below).
 
-The `model` bench in `signoff/modulator.toml` (`python3 -m model.bench`) runs at each corner. Its own
-decks (`model/decks/`), simulated through the corner's header and netlist with the first integrator
-extracted, give every parameter: both OTAs in their integrators at both speeds (loop gain at 0 and
-+-0.4 V in the integration phase and at 0 V in the sampling phase, crossings, clip levels, offset,
-transconductance and largest output current, and .noise), the comparator's systematic offset, and a
-297-cycle whole-modulator replay, from whose sampling phases it also fits the first integrator's loss
-at each chopper swap. The
-model's SNDR comes from the SNDR code (`model/sndr.py`: a Kaiser window of beta 16, DC and the tone six
-bins either side) on 2^17-cycle records at -3 dBFS and 1.419 kHz; the dynamic range from a sweep of
-the input level, where the fitted SNDR line crosses 0 dB. Every random draw has a fixed seed. The bench
-prints every fitted parameter beside the four figures; `doc/datasheet.rst` tabulates them.
+Two command benches in `signoff/modulator.toml` run at each corner, each with its own decks
+(`model/decks/`) simulated through the corner's header and netlist with the first integrator extracted.
+The `model` bench (`python3 -m model.bench`) gives every parameter: both OTAs in their integrators at
+both speeds (loop gain at 0 and +-0.4 V in the integration phase and at 0 V in the sampling phase,
+crossings, clip levels, offset, transconductance and largest output current, and .noise), the
+comparator's systematic offset, and a 40-cycle whole-modulator run in the fast mode
+(`model/decks/chop_loss.sp`, -6 dBFS at fs/32), from whose sampling phases from cycle 12 on it fits the
+first integrator's loss at each chopper swap. The model's SNDR comes from the SNDR code
+(`model/sndr.py`: a Kaiser window of beta 16, DC and the tone six bins either side) on 2^17-cycle
+records at -3 dBFS and 1.419 kHz; the dynamic range from a sweep of the input level, where the fitted
+SNDR line crosses 0 dB. Every random draw has a fixed seed. The bench prints every fitted parameter
+beside the figures; `doc/datasheet.rst` tabulates them. The `replay` bench (`python3 -m
+model.replay`) runs OTA1's deck in the fast mode and the 297-cycle transistor replay below, and fits
+the chopper-swap loss again over the whole replay (the row `chop_swap_loss`). The planted fault on
+`sndr_22k` therefore reruns only the short `model` bench.
 
 The replay records the input at each P1A fall, the decision in each P2 and y1 at each P2A fall over
 cycles 42 to 297 of a fast-mode run with a -3 dBFS sine at fs/256; the model replays the input and
@@ -209,31 +217,36 @@ errors lie outside the loop and make a flat floor near -50 dBFS a bin; `doc/data
 whole comparison. The cause is the solver's step, not the cell (R4-1, design notes): both of the cell's
 internal clock inverters switched within one step of up to 1 ns, whose control does not watch nodes of
 a few fC; with a finer charge floor or step the same 80 cycles show no such change. DOUT is now taken at
-CLK's falling edge, half a cycle from each change, by the kit's falling-edge flip-flop, and every
-bitstream run counts the captured bits that differ from the loop's decisions (`dout_errors`). `make
-dout-capture` reran the 80 cycles that showed two early captures, on this circuit: no change after
-CLK's rise and no wrong bit in 80 cycles (15,497 time points). The 8,192-cycle spectrum is to be rerun
-in the 2-1 cascade mode once its canceller exists, so that one run gives both outputs; until then it
-stands in `signoff/pending` (`dout_capture`).
+CLK's falling edge, half a cycle from each change, by the kit's falling-edge flip-flop, and the
+figures judge DOUT itself rather than that load: `dout_errors` counts the cycles in which DOUT leaves
+its decision's level (over 90 % or under 10 % of VDD) within 2 ns of CLK's fall, and the load's own
+misses are printed as `load_q_errors` (design notes). `make spectrum` now records DOUT at each CLK fall
+with the same check, and `make dout-capture` (the first 80 cycles of that stimulus, 15,497 time points)
+found no window error and no bit other than the loop's decision. The 8,192-cycle spectrum is to be
+rerun in the 2-1 cascade mode once its canceller exists, so that one run gives both outputs; until then
+it stands in `signoff/pending` (`dout_capture`).
 
 ### Corner crossings
 
-`make -j4 crossings` runs each block's shortest bench and the bitstream bench once at the two
+`make -j8 crossings` runs each block's shortest bench and the bitstream bench once at the two
 crossings that the specification's ranges allow (ss at 1.89 V and -40 C with low passives, ff at
-1.71 V and 85 C with high passives), with the first integrator extracted. Every row was met at both
-in the runs that `doc/crossings.rst` names, made before the chopper mend, the falling-edge capture and
-the settling bench's windowed step of this version; they were not rerun since (`crossings_rerun` in
-`signoff/pending`). At the fast and hot crossing the
-largest step settles to 0.0137 %, and the top-plate reset switches leak 16 ppm of Cs1 x 1 V on one
-side and 2.3 ppm between the sides over the first 38 ns (R3-2).
+1.71 V and 85 C with high passives), with the first integrator extracted. In the run of this version
+(`doc/crossings.rst`, `make -j5 crossings` with the benches of 5a3354b, so a 16 ns slow-mode step)
+every row was met at both, `dout_errors` and `chopper_phase_errors` 0 in both modes. The settling
+bench now starts its step where it means to at the cold, high-supply crossing (design notes): the
+largest step settles to 0.0049 % there and to 0.0137 % at the fast and hot crossing. `settling_leak`
+ran past its 30 minutes at the cold crossing on the shared machine and gave no figure there; a
+`signoff sim` of the same bench beside it gave 23.9 ppm between the sides at that crossing and 2.5 ppm
+at the other (design notes), so `crossings_rerun` stays listed for it and for the slow mode's 8 ns.
 
 ### Design review
 
 `doc/design_review.rst` holds every finding with the bench and figure that show it and its state:
-DR-1 to DR-8 and R2-1 to R2-3 on the plan, R3-1 to R3-6 on the first circuit and R4-1 to R4-5 on the
-signed-off modulator. R3-1 is built but cuts the comparator's kick by only about 10 %; a preamplifier
-or neutralisation would be needed for more, and is not built (R4-5, listed). R4-4 (the empty third of
-`int1_network`) is listed; R4-3, the CI time, is open. `doc/design_notes.rst` keeps each failure met on the way.
+DR-1 to DR-8 and R2-1 to R2-3 on the plan, R3-1 to R3-6 on the first circuit, R4-1 to R4-5 on the
+signed-off modulator and R5-1 to R5-5 on the verification plan, the canceller and CI time. R3-1 is
+built but cuts the comparator's kick by only about 10 %; a preamplifier or neutralisation would be
+needed for more, and is not built (R4-5, listed). R4-4 (the empty third of `int1_network`) is listed.
+R5-2 and R5-3 are built; R5-1, R5-4 and R5-5 belong to the cascade and its canceller and are open. `doc/design_notes.rst` keeps each failure met on the way.
 
 ### Planted faults
 
@@ -244,38 +257,45 @@ caught in the run above, each aimed at the shortest bench that a row on it allow
 |---|---|---|
 | `tgate_pmos_gate_on_en`: the transmission gate's pMOS gate wired to EN | modulator | row input_switch_ron (4 switch runs) |
 | `array_map_typo`: one Ci1+ unit of the array map typed as Ci1- | integrator1 | LVS |
-| `int1_decision_swapped`: the first integrator's D and DB pins taken in swapped order, so its references feed back the opposite of the decision | modulator | row bitstream_mean_typical, its one whole-modulator run at tt in the fast mode: mean 1 |
+| `int1_decision_swapped`: the first integrator's D and DB pins taken in swapped order, so its references feed back the opposite of the decision | modulator | row sndr_44k, through the model's 40-cycle whole-modulator run: a fitted chopper-swap loss of 10.9 % and 9.9 dB at tt (a `signoff sim` of the patched copy) |
 | `bias_tail_diode_whole_tail`: the bias block's tail diode drawn as the whole of OTA1's tail (W 40, ten fingers' width) instead of one finger, so every OTA tail mirrors a tenth of its current | modulator | row sndr_22k, through the model's own OTA decks: 51.4 to 63.8 dB at the corners |
 
-The last one reruns the model bench, its replay included, at four corners: the locked row
-model_agreement reads its figure from the bench named `model`, so the replay cannot move to a bench of
-its own (R4-3, design notes).
+The last one reruns only the `model` bench at four corners: its block decks and its 40-cycle run, not
+the replay.
 
 ### Bench times
 
-From the same CI run: 50 min 27 s for the whole of `.ci/run` on 8 cores and 219 CPU minutes,
-against the aim of 35 minutes and 200 CPU minutes (listed in `signoff/pending` as `ci_time`).
-`integrator1` took about 2 minutes, the modulator's spec check 25 minutes (1,496 s) and its planted
-faults 25 minutes (1,493 s). Times a run, on one core each with every core busy (from each run folder's files):
+The CI run of 5a3354b took 102 min 21 s for the whole of `.ci/run` on 8 cores and 519 CPU minutes,
+against the aim of 35 minutes and 180 CPU minutes (listed in `signoff/pending` as `ci_time`): the
+modulator's spec check 77 minutes (4,590 s) and its planted faults 25 minutes (1,473 s). This machine's
+cores are slower than those of the CI run of 665c24d (50 min 27 s, 219 CPU minutes): the same tt
+replay, with the same solver, took 1,403 s here against 411 to 466 s there, and a plain Python loop
+runs about three times slower than on a current desktop core. For the last 45 minutes of the run,
+`make crossings` and two `signoff sim` runs shared the machine. Times a run, on one core each with
+every core busy (from each run folder's files):
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| model | 4 corners | 479 to 531 s, and 899 s at ff_cold; the replay 411 to 466 s and 825 s at ff_cold, over DR-8's 10 minutes there (listed) |
-| bitstream | 8 | 424 to 963 s; 850 and 963 s at ff_cold (fast, slow), 593 s at ss_cold in the slow mode, over 10 minutes at ff_cold (listed) |
-| settling | 4 | 57 to 88 s (610 to 623 s before its windowed step) |
-| power | 2 | 170 and 230 s |
-| comparator_offset | 30 mismatch samples | 41 to 53 s (106 to 126 s before the ramp took 0.5 mV a cycle) |
-| clock_gen, ota1_loop, ota2_loop, switches, comparator | 4 to 14 each | 3 to 42 s |
+| bitstream | 8 | 1,413 to 1,670 s, and 2,360 and 2,452 s at ff_cold (fast, slow) |
+| replay | 4 corners | 1,314 to 1,359 s of replay, 2,338 s at ff_cold |
+| model | 4 corners | 361 to 433 s, 619 s at ff_cold (its 40-cycle run 200 to 395 s) |
+| settling | 4 | 242 to 368 s |
+| power | 2 | 504 and 646 s |
+| comparator_offset | 30 mismatch samples | about 53 s |
+| ota1_loop, ota2_loop | 8 each | 9 to 40 s |
 
 The critical path: signoff submits the runs in the order of the rows, the locked rows first, so the
-eight bitstream runs take the eight cores first; the model's runs start when the fast-mode bitstream
-runs end, about 9.5 minutes in, and the model's ff_cold run (15 minutes, its replay 14) ends the spec
-check at 25 minutes, while the slow-mode ff_cold bitstream run ends at 16. The planted faults then run
-on their own: `bias_tail_diode_whole_tail` reruns the model at four corners, whose ff_cold run again
-sets the time. Solver changes that would shorten the whole-modulator runs (KLU, a larger step limit,
-bypass, tolerances) were measured and none met the stated tolerances (design notes); the model cannot
-be split so that the fault runs without the replay, because the locked row model_agreement reads the
-figure of the bench named `model` (R4-3).
+eight bitstream runs take the eight cores first and the replays start only when they end, 33 to 37
+minutes in; the ff_cold replay (39 minutes) ends the spec check at 77 minutes. The faults then ran on
+their own, and `int1_decision_swapped`, then aimed at one tt bitstream run, set their 25 minutes.
+Since commit 777dee0 it is aimed at `sndr_44k` through the model's 40-cycle run, so both faults on the
+model rerun only the short `model` bench. Every whole-modulator run is over DR-8's 10 minutes on this
+machine (`bitstream_run_time`, `replay_run_time`), and they run with a limit of 60 minutes.
+
+The solver trial (R5-3, design notes) admitted KLU with a 3 fC charge floor and an 8 ns step limit,
+at 0.83 and 0.92 of the stock run's time at tt in two batches: its gain is small, because the charge
+floor doubles the rejected steps. The stock setting itself was not admitted: at the strobes it lies
+3.3 mV from the reference in y2, over the 2 mV cap, because its P1 edge falls up to 150 ps early.
 
 ## Set-up and test
 
@@ -287,26 +307,32 @@ bash .ci/run      # installs make, gawk and the Python packages, then runs make 
 make check        # netlists, layouts, own tests, signoff run on each configuration in signoff/, open items
 ```
 
-`make sim` runs the main job alone: the whole modulator at tt (`CORNER=ss_hot make sim` for another
-corner), through `signoff sim`, printing the bitstream mean. `make layout` runs the two Magic Tcl
+`make sim` runs the main job alone: the whole modulator at tt in both modes (`CORNER=ss_hot make sim`
+for another corner), through `signoff sim`, printing the bitstream mean, `dout_errors` and DOUT's
+timing (about 25 minutes on this machine, where its two runs took 1,433 and 1,525 s in the CI run). `make layout` runs the two Magic Tcl
 scripts in `layout/` and writes `build/layout/ota1.gds` and `build/layout/int1_network.gds`.
-`make -j4 crossings`, outside CI, runs each block's shortest bench and the bitstream bench at the two
+`make -j8 crossings`, outside CI, runs each block's shortest bench and the bitstream bench at the two
 corner crossings of `benches/crossings.toml` and writes `doc/crossings.rst`. `make spectrum`, outside
 CI (about three hours on one core), runs the whole modulator on transistors for 8,256 cycles at tt in
 the fast mode with a -3 dBFS tone on an exact bin, and puts its bitstream through the SNDR code
-(`build/spectrum/report.txt`). `make dout-capture`, outside CI (about two minutes on one core), runs
-the first 80 cycles of that stimulus with DOUT's load's internal nodes and every time point saved, and
-fails if the load's output changes after CLK's rise or takes a bit other than the loop's decision
-(`build/dout_capture/report.txt`).
+(`build/spectrum/report.txt`). `make dout-capture`, outside CI (about seven minutes on one core of
+this machine), runs the first 80 cycles of that stimulus with every time point saved, and fails if DOUT
+leaves its level within 2 ns of a CLK fall or carries a bit other than the loop's decision
+(`build/dout_capture/report.txt`). `make -j5 solver-trial`, outside CI (several hours of CPU), runs
+the solver admission test of the architecture's "Verification": a 101-cycle reference with tight
+numerics, the stock run and each candidate setting (`benches/solver_trial.sp`), compared by
+`scripts/solver_trial.py` (`build/solver_trial/report.txt`).
 
 `make test` runs the project's own tests (`python3 -m pytest -q tests`): the model's equations on cases
 with known answers, the SNDR code (a tone in white noise of known power, a window left out, the band's
 edge off by one bin, two unequal tones in both orders, a truncated and a garbled bitstream file, which
 must fail with a clear error), the sampling-phase loss fit (a known loss, a kick after P1A's fall that
-it must not see, a loss the equation does not hold) and the bitstream measurement (the mean, and
-`dout_errors` and DOUT's timing on made-up waveforms: wrong captures, an early change, a capture one
-cycle late, a glitch at the capture edge, and undecided levels, a garbled clock, a DOUT that never
-changes and a missing column, which must fail); 84 pass. One case is a listed miss, marked as an
+it must not see, a loss the equation does not hold), the chopper phase count, and the bitstream
+measurement (on made-up waveforms: DOUT reaching its level 2.5 ns and 1.5 ns before CLK's fall, a
+0.2 ns glitch inside and 3 ns outside the window, the load's wrong Q, the choppers' disagreements,
+DOUT's timing, and undecided levels, a garbled clock, a short or garbled file and a missing column,
+which must fail) and the solver trial's comparison (its window, a planted decision mismatch, a distance
+at the bound, a missing file); 113 pass. One case is a listed miss, marked as an
 expected failure so that it does not fail CI: `test_ideal_second_order_loop_is_plausible[0.125]` feeds
 the SNDR code a loop with y2 += 0.5 y1 - 0.125 v, whose poles sit on the unit circle, so its 42 dB lies
 outside the test's 75 to 100 dB; the same test with the design's 0.25 passes.
@@ -335,12 +361,12 @@ prints after the runs.
 | `xschem/` | leaf cells: `clock_gen`, `chop_retime` (the input chopper's clocks), `tgate`, `chopper`, `bias`, `ota1`, `ota2`, `cmfb`, `reference_switches`, `comparator` |
 | `spice/` | `int1_network` (the first integrator around OTA1, one drawn cell), and `integrator1`, `integrator2` and `modulator`: netlists of instances with estimated wire loads between cells |
 | `layout/` | Magic Tcl scripts that draw `ota1` and `int1_network` |
-| `benches/` | ngspice decks of the sign-off benches, the bitstream measurement, the corner-crossing configuration, the transistor spectrum (`spectrum.sp`, `spectrum.toml`) and DOUT's 80-cycle capture run (`dout_capture.sp`, `dout_capture.toml`) |
-| `model/` | the Python model: the loop's equations (`loop.py`), parameter fits (`params.py`), its block decks (`decks/`, run by `blocks.py`), the `model` command bench (`bench.py`) and the SNDR code (`sndr.py`) |
+| `benches/` | ngspice decks of the sign-off benches, the whole-modulator solver setting (`modulator_solver.inc`), the bitstream measurement, the corner-crossing configuration, the transistor spectrum (`spectrum.sp`, `spectrum.toml`), DOUT's 80-cycle capture run (`dout_capture.sp`, `dout_capture.toml`) and the solver trial (`solver_trial.sp`, `solver_trial.toml`) |
+| `model/` | the Python model: the loop's equations (`loop.py`), parameter fits (`params.py`), its block decks (`decks/`, run by `blocks.py`), the `model` and `replay` command benches (`bench.py`, `replay.py`) and the SNDR code (`sndr.py`) |
 | `signoff/` | the locked limits, the modulator's configuration (kind models), the drawn cells' configuration `integrator1` (kind analog) and the list of open items |
 | `doc/` | design review table, design notes, corner crossings, plots and their scripts |
-| `scripts/` | the netlist wrapper, the crossings table writer, the transistor spectrum's report and the datasheet's tables |
-| `tests/` | tests of the model, the SNDR code and the bitstream measurement; `tests/cases/` holds the bitstream files that the SNDR tests read (with their generator); `tests/faults/` holds the planted faults |
+| `scripts/` | the netlist wrapper, the crossings table writer, the transistor spectrum's report, the solver trial's comparison and the datasheet's tables |
+| `tests/` | tests of the model, the SNDR code, the bitstream measurement and the solver trial's comparison; `tests/cases/` holds the bitstream files that the SNDR tests read (with their generator); `tests/faults/` holds the planted faults |
 
 ## Ports of `modulator`
 
