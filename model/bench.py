@@ -291,9 +291,14 @@ def main():
             say(f"{tag}_offset_mv", o["offset_v"] * 1e3)
 
 
-if __name__ == "__main__":
+def run(entry, name):
+    """A command bench's entry point: any failed simulation or unread figure exits non-zero."""
     try:
-        main()
+        entry()
     except (blocks.BlockError, params.ParamError, sndr.SpectrumError, KeyError, OSError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run(main, "model")

@@ -1,14 +1,12 @@
 """The `replay` command bench: the model's first integrator against a 297-cycle transistor run."""
 
 import math
-import os
-import sys
 import time
 
 import numpy as np
 
-from model import blocks, loop, params, sndr
-from model.bench import (capacitors, chopper_phase_errors, corner, first_integrator, is_chopped, run_samples,
+from model import blocks, loop, params
+from model.bench import (capacitors, chopper_phase_errors, corner, first_integrator, is_chopped, run, run_samples,
                          say, say_loss)
 
 REPLAY_FIRST = 42        # first compared cycle; y1 at the end of cycle 41 is the replay's start
@@ -54,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.BlockError, params.ParamError, sndr.SpectrumError, KeyError, OSError, ValueError) as error:
-        print(f"replay: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "replay")
