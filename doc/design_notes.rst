@@ -576,4 +576,5 @@ A slow-mode step of 16 ns that let the comparator decide early
    comparator in its other state. Cause: the step control, as with the kit flip-flop, does not watch
    the comparator's latch nodes over a long step, so the latch may settle inside the step. Fix: 8 ns
    in both modes, which keeps the stock run's power-up; the fast-mode runs at 8 ns showed DOUT's
-   changes 2.9 to 6.1 ns after CLK's rise at every corner. One attempt.
+   changes 2.9 to 6.1 ns after CLK's rise at every corner, and the four slow-mode runs at 8 ns
+   (``signoff sim`` on 96ba872) 2.9 to 6.7 ns, with every bitstream row met. One attempt.

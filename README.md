@@ -40,7 +40,11 @@ Commit 777dee0 counts only the phases after the first clock edge; `signoff sim` 
 `replay` at ss_hot on it gave the ss_hot cells marked (*) below, and the same count on the CI run's
 own ff_cold replay waveforms gives 0 where the CI run printed 1 (the ramp's phase). Commit 96ba872
 then set the slow mode's step limit to 8 ns, as in the fast mode (design notes); the slow-mode
-bitstream figures below ran at 16 ns. Neither change went through a whole CI run in this version.
+bitstream figures below ran at 16 ns. `signoff sim` of the four slow-mode bitstream runs at 8 ns on
+96ba872, four at a time, gave a mean of 0.2969 at every corner, `dout_errors`, `load_q_errors` and
+`chopper_phase_errors` 0, DOUT's changes 2.9 to 6.7 ns after CLK's rise, in 1,028 to 1,135 s, and
+1,678 s at ff_cold (1,525 to 2,452 s at 16 ns in the CI run, every core busy). Neither change went
+through a whole CI run in this version.
 
 The first integrator is drawn: `layout/ota1.tcl` and `layout/int1_network.tcl` draw its two cells,
 and every whole-modulator, settling and OTA1 loop run simulates their C-only extractions, with the
