@@ -107,6 +107,8 @@ def ota_deck(which, speed, folder, header, netlist):
     return values
 
 
+# the bench's own ramp already suits the model's nominal run; each line is replaced by itself, so a
+# change of the bench's ramp stops the model's run rather than passing into it unseen
 COMPARATOR_RAMP = {".param vlo = -10m": ".param vlo = -10m", ".param vhi = 10m": ".param vhi = 10m",
                    ".param nramp = 40": ".param nramp = 40"}
 
