@@ -102,29 +102,39 @@ dout-capture: netlists layout
 # solver admission trial, outside CI (make -j5 solver-trial, about two hours): the whole modulator for 101 cycles at
 # tt, DC input +0.3 FS (benches/solver_trial.sp), one run folder per setting; a reference with tight numerics, the
 # stock run and each candidate in the fast mode, then the stock run and KLU settings in the slow mode for their time;
-# the comparison (scripts/solver_trial.py) in build/solver_trial/report.txt. NAME: solver, step limit, charge floor
+# the comparison (scripts/solver_trial.py) in build/solver_trial/report.txt. NAME: solver, step limit, charge floor,
+# truncation factor (trtol, 7 where the name gives none)
 SOLVER_FAST := stock klu_1ns klu_2ns klu_4ns klu_2ns_chg1 klu_4ns_chg1 klu_8ns_chg1 klu_16ns_chg1 \
-  klu_4ns_chg3 klu_8ns_chg3 klu_16ns_chg3 klu_4ns_chg01
-SOLVER_SLOW := slow_stock slow_klu_4ns slow_klu_8ns slow_klu_8ns_chg1 slow_klu_8ns_chg3 slow_klu_16ns_chg3
-solver_reference := speed=1 tmax_ns=0.25 chgtol_fc=0.1 reltol=1e-4 klu=0
-solver_stock := speed=1 tmax_ns=1 chgtol_fc=10 reltol=1e-3 klu=0
-solver_slow_stock := speed=0 tmax_ns=1 chgtol_fc=10 reltol=1e-3 klu=0
-solver_klu_1ns := speed=1 tmax_ns=1 chgtol_fc=10 reltol=1e-3 klu=1
-solver_klu_2ns := speed=1 tmax_ns=2 chgtol_fc=10 reltol=1e-3 klu=1
-solver_klu_4ns := speed=1 tmax_ns=4 chgtol_fc=10 reltol=1e-3 klu=1
-solver_klu_2ns_chg1 := speed=1 tmax_ns=2 chgtol_fc=1 reltol=1e-3 klu=1
-solver_klu_4ns_chg1 := speed=1 tmax_ns=4 chgtol_fc=1 reltol=1e-3 klu=1
-solver_klu_8ns_chg1 := speed=1 tmax_ns=8 chgtol_fc=1 reltol=1e-3 klu=1
-solver_klu_16ns_chg1 := speed=1 tmax_ns=16 chgtol_fc=1 reltol=1e-3 klu=1
-solver_klu_4ns_chg3 := speed=1 tmax_ns=4 chgtol_fc=3 reltol=1e-3 klu=1
-solver_klu_8ns_chg3 := speed=1 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1
-solver_klu_16ns_chg3 := speed=1 tmax_ns=16 chgtol_fc=3 reltol=1e-3 klu=1
-solver_klu_4ns_chg01 := speed=1 tmax_ns=4 chgtol_fc=0.1 reltol=1e-3 klu=1
-solver_slow_klu_4ns := speed=0 tmax_ns=4 chgtol_fc=10 reltol=1e-3 klu=1
-solver_slow_klu_8ns := speed=0 tmax_ns=8 chgtol_fc=10 reltol=1e-3 klu=1
-solver_slow_klu_8ns_chg1 := speed=0 tmax_ns=8 chgtol_fc=1 reltol=1e-3 klu=1
-solver_slow_klu_8ns_chg3 := speed=0 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1
-solver_slow_klu_16ns_chg3 := speed=0 tmax_ns=16 chgtol_fc=3 reltol=1e-3 klu=1
+  klu_4ns_chg3 klu_8ns_chg3 klu_16ns_chg3 klu_4ns_chg01 klu_8ns_chg3_tr14 klu_8ns_chg3_tr20 klu_8ns_chg3_tr28 \
+  klu_8ns_chg3_tr40 klu_4ns_chg3_tr20
+SOLVER_SLOW := slow_stock slow_klu_4ns slow_klu_8ns slow_klu_8ns_chg1 slow_klu_8ns_chg3 slow_klu_16ns_chg3 \
+  slow_klu_8ns_chg3_tr20 slow_klu_8ns_chg3_tr40
+solver_reference := speed=1 tmax_ns=0.25 chgtol_fc=0.1 reltol=1e-4 klu=0 trtol=7
+solver_stock := speed=1 tmax_ns=1 chgtol_fc=10 reltol=1e-3 klu=0 trtol=7
+solver_slow_stock := speed=0 tmax_ns=1 chgtol_fc=10 reltol=1e-3 klu=0 trtol=7
+solver_klu_1ns := speed=1 tmax_ns=1 chgtol_fc=10 reltol=1e-3 klu=1 trtol=7
+solver_klu_2ns := speed=1 tmax_ns=2 chgtol_fc=10 reltol=1e-3 klu=1 trtol=7
+solver_klu_4ns := speed=1 tmax_ns=4 chgtol_fc=10 reltol=1e-3 klu=1 trtol=7
+solver_klu_2ns_chg1 := speed=1 tmax_ns=2 chgtol_fc=1 reltol=1e-3 klu=1 trtol=7
+solver_klu_4ns_chg1 := speed=1 tmax_ns=4 chgtol_fc=1 reltol=1e-3 klu=1 trtol=7
+solver_klu_8ns_chg1 := speed=1 tmax_ns=8 chgtol_fc=1 reltol=1e-3 klu=1 trtol=7
+solver_klu_16ns_chg1 := speed=1 tmax_ns=16 chgtol_fc=1 reltol=1e-3 klu=1 trtol=7
+solver_klu_4ns_chg3 := speed=1 tmax_ns=4 chgtol_fc=3 reltol=1e-3 klu=1 trtol=7
+solver_klu_8ns_chg3 := speed=1 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1 trtol=7
+solver_klu_16ns_chg3 := speed=1 tmax_ns=16 chgtol_fc=3 reltol=1e-3 klu=1 trtol=7
+solver_klu_4ns_chg01 := speed=1 tmax_ns=4 chgtol_fc=0.1 reltol=1e-3 klu=1 trtol=7
+solver_klu_8ns_chg3_tr14 := speed=1 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1 trtol=14
+solver_klu_8ns_chg3_tr20 := speed=1 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1 trtol=20
+solver_klu_8ns_chg3_tr28 := speed=1 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1 trtol=28
+solver_klu_8ns_chg3_tr40 := speed=1 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1 trtol=40
+solver_klu_4ns_chg3_tr20 := speed=1 tmax_ns=4 chgtol_fc=3 reltol=1e-3 klu=1 trtol=20
+solver_slow_klu_4ns := speed=0 tmax_ns=4 chgtol_fc=10 reltol=1e-3 klu=1 trtol=7
+solver_slow_klu_8ns := speed=0 tmax_ns=8 chgtol_fc=10 reltol=1e-3 klu=1 trtol=7
+solver_slow_klu_8ns_chg1 := speed=0 tmax_ns=8 chgtol_fc=1 reltol=1e-3 klu=1 trtol=7
+solver_slow_klu_8ns_chg3 := speed=0 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1 trtol=7
+solver_slow_klu_16ns_chg3 := speed=0 tmax_ns=16 chgtol_fc=3 reltol=1e-3 klu=1 trtol=7
+solver_slow_klu_8ns_chg3_tr20 := speed=0 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1 trtol=20
+solver_slow_klu_8ns_chg3_tr40 := speed=0 tmax_ns=8 chgtol_fc=3 reltol=1e-3 klu=1 trtol=40
 
 solver-trial: $(patsubst %,build/solver_trial/%.log,reference $(SOLVER_FAST) $(SOLVER_SLOW))
 	python3 scripts/solver_trial.py --reference build/solver_trial/reference --stock build/solver_trial/stock \

@@ -7,11 +7,12 @@
 .csparam t0 = {t0}
 .csparam tclk = {tclk}
 .csparam vdd_v = {vdd}
-* solver: largest step in ns, charge floor in fC, relative tolerance, KLU (1) or Sparse 1.3 (0)
+* solver: largest step in ns, charge floor in fC, relative tolerance, KLU (1) or Sparse 1.3 (0), truncation factor
 .csparam tmax = {tmax_ns * 1e-9}
 .csparam chgtol = {chgtol_fc * 1e-15}
 .csparam reltol = {reltol}
 .csparam klu = {klu}
+.csparam trtol = {trtol}
 
 * y1 and y2 at the strobes (P1's rise), the decision D, CLK
 .save v(clk) v(xdut.p1) v(xdut.d) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
@@ -26,6 +27,7 @@ if $&klu > 0
 end
 option reltol=$&reltol
 option chgtol=$&chgtol
+option trtol=$&trtol
 tran 1n $&tstop 0 $&tmax uic
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 let y2 = v(xdut.y2p) - v(xdut.y2n)

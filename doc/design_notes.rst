@@ -427,6 +427,34 @@ The solver admission trial of the whole-modulator decks
    runs lie 4 to 5 mV from the slow stock run in y2. That is the size of the fast stock run's own
    miss (3.3 mV), so it measures the stock run more than the candidates.
 
+The truncation factor: no larger trtol is admitted
+   What was run: five more settings of ``make solver-trial`` (the deck and Makefile now take trtol,
+   ngspice's overestimate factor of the truncation error, default 7) in one batch of eight on the
+   8 cores, with KLU at 8 ns and 3 fC repeated beside them, against the same reference and stock
+   runs (``build/solver_trial``). A screening first ran the CI run's tt fast-mode bitstream deck, cut
+   to 30 cycles, with ngspice directly, seven settings at once: trtol 14, 20 and 40 took 0.64, 0.62
+   and 0.49 of the adopted setting's time, reltol 2e-3 0.74, and gear integration (1.46), xmu 0.4
+   (1.05) and abstol 1e-10 with vntol 1e-5 (1.02) nothing. 76 % of that run's analysis time is the
+   devices' load, 13 % the matrix factorisation; 26 % of its time points are rejected.
+
+   ==================  ========  =======  =======  =======  ========  ======  ========
+   Run                 Parts at  dy1 mV   dy2 mV   Points   Rejected  Time s  Admitted
+   ==================  ========  =======  =======  =======  ========  ======  ========
+   8 ns, 3 fC, 7       none      0.279    1.484    17,482   6,283     301     yes
+   8 ns, 3 fC, 14      10        549      470      11,671   2,958     245     no
+   8 ns, 3 fC, 20      8         531      549      9,423    1,879     215     no
+   8 ns, 3 fC, 28      10        520      427      8,145    1,636     187     no
+   8 ns, 3 fC, 40      1         323      275      6,992    1,025     168     no
+   4 ns, 3 fC, 20      47        3.677    4.115    10,101   1,863     208     no
+   ==================  ========  =======  =======  =======  ========  ======  ========
+
+   Cause: with the larger factor the supply ramp and the first cycles take longer steps, the bias and
+   both common-mode loops come up on another path, and the decisions part from the reference within
+   the first ten cycles; over the window the runs lie hundreds of mV away. At 4 ns the start-up holds,
+   but y1 then lies 3.7 mV from the reference at the strobes, five times the bound of 0.693 mV. The
+   slow mode at trtol 20 and 40 parted from the slow stock run at cycles 10 and 1. The adopted
+   setting stays (KLU, 3 fC, 8 ns, trtol 7).
+
 Model
 -----
 

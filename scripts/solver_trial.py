@@ -76,6 +76,7 @@ def read_run(path):
         if key not in params:
             raise TrialError(f"{folder / 'run.sp'}: no .param {key}")
         run[key] = float(params[key])
+    run["trtol"] = float(params.get("trtol", 7))  # ngspice's default where the deck sets none
     # the log must show the solver that the parameter asked for
     if (run["klu"] > 0) != (run["solver"] == "KLU"):
         raise TrialError(f"{log}: klu = {params['klu']} but the log says {solvers[0]}")
@@ -192,7 +193,7 @@ def report(ref, stock, results, last):
     out = []
     info = stock is ref
     out.append(f"reference {ref['name']}: {ref['solver']}, tmax {ref['tmax_ns']:g} ns, reltol {ref['reltol']:g}, "
-               f"chgtol {ref['chgtol_fc']:g} fC, speed {ref['speed']:g}, {ref['n']} cycles, "
+               f"chgtol {ref['chgtol_fc']:g} fC, trtol {ref['trtol']:g}, speed {ref['speed']:g}, {ref['n']} cycles, "
                f"{ref['accepted']:.0f} time points, {ref['rejected']:.0f} rejected, {ref['seconds']:.1f} s")
     if info:
         out.append(f"information only: distances from cycle {FIRST_CYCLE} to the last before each run parts")
@@ -200,7 +201,7 @@ def report(ref, stock, results, last):
         out.append(f"window: cycles {FIRST_CYCLE} to {last}")
     out.append(f"pre1, pre2: largest |dy1|, |dy2| {PRE * 1e9:g} ns before each strobe, information only")
     out.append("ratio: analysis time against the stock run's, fair only for runs started together")
-    head = (f"{'run':<18} {'solver':<6} {'tmax_ns':>7} {'reltol':>7} {'chgtol_fc':>9} {'parts':>5} {'to':>4} "
+    head = (f"{'run':<18} {'solver':<6} {'tmax_ns':>7} {'reltol':>7} {'chgtol_fc':>9} {'trtol':>5} {'parts':>5} {'to':>4} "
             f"{'mism':>4} {'dy1_mV':>7} {'dy2_mV':>7} {'b1_mV':>6} {'b2_mV':>6} {'points':>7} {'rejected':>8} "
             f"{'time_s':>8} {'ratio':>5} {'pre1_mV':>7} {'pre2_mV':>7} admitted")
     out.append(head)
@@ -208,7 +209,7 @@ def report(ref, stock, results, last):
         run = r["run"]
         adm = "n/a" if r["admitted"] is None else ("yes" if r["admitted"] else "no")
         out.append(f"{run['name']:<18} {run['solver']:<6} {run['tmax_ns']:>7g} {run['reltol']:>7g} "
-                   f"{run['chgtol_fc']:>9g} {r['part'] if r['part'] else 'none':>5} {r['last']:>4} "
+                   f"{run['chgtol_fc']:>9g} {run['trtol']:>5g} {r['part'] if r['part'] else 'none':>5} {r['last']:>4} "
                    f"{'-' if r['mismatches'] is None else r['mismatches']:>4} {mv(r['dy1']):>7} {mv(r['dy2']):>7} "
                    f"{mv(r['b1']):>6} {mv(r['b2']):>6} {run['accepted']:>7.0f} {run['rejected']:>8.0f} "
                    f"{run['seconds']:>8.1f} {run['seconds'] / stock['seconds']:>5.2f} {mv(r['pre1']):>7} {mv(r['pre2']):>7} {adm}")
