@@ -73,8 +73,9 @@ crossings: $(CROSS_LOGS)
 # one bench at one crossing, its own run folder; a miss or a failed run is kept in the log for the table
 build/crossings/%.log: | netlists layout build/crossings/int1_network_probe.spice
 	@mkdir -p $(@D)
+	echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain | grep -q . && echo ' with uncommitted changes')" > $@
 	signoff sim benches/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
-	  --out build/crossings/$* > $@ 2>&1; echo "signoff sim exit status $$?" >> $@
+	  --out build/crossings/$* >> $@ 2>&1; echo "signoff sim exit status $$?" >> $@
 
 # transistor spectrum, outside CI (about three hours on one core): DOUT at each capture edge through the
 # SNDR code; a DOUT window error fails the target after its report

@@ -235,13 +235,14 @@ it stands in `signoff/pending` (`dout_capture`).
 `make -j8 crossings` runs each block's shortest bench and the bitstream bench once at the two
 crossings that the specification's ranges allow (ss at 1.89 V and -40 C with low passives, ff at
 1.71 V and 85 C with high passives), with the first integrator extracted. In the run of this version
-(`doc/crossings.rst`, `make -j5 crossings` with the benches of 5a3354b, so a 16 ns slow-mode step)
-every row was met at both, `dout_errors` and `chopper_phase_errors` 0 in both modes. The settling
-bench now starts its step where it means to at the cold, high-supply crossing (design notes): the
-largest step settles to 0.0049 % there and to 0.0137 % at the fast and hot crossing. `settling_leak`
-ran past its 30 minutes at the cold crossing on the shared machine and gave no figure there; a
-`signoff sim` of the same bench beside it gave 23.9 ppm between the sides at that crossing and 2.5 ppm
-at the other (design notes), so `crossings_rerun` stays listed for it and for the slow mode's 8 ns.
+(`doc/crossings.rst`, which names each bench's commit) every row was met at both crossings, with
+`dout_errors` and `chopper_phase_errors` 0 in both modes. The block benches ran with `make -j5
+crossings` on the benches of 5a3354b. `settling_leak` at the cold crossing and the bitstream bench at
+both crossings were run again on 2a9b56a (the 8 ns step in both modes): `settling_leak` 23.9 ppm
+between the sides (1,276 s), the bitstream mean 0.29688 in both modes at both crossings, DOUT changing
+3.8 to 4.9 ns after CLK's rise (1,170 to 1,348 s a run). The settling bench starts its step where it
+means to at the cold, high-supply crossing (design notes): the largest step settles to 0.0049 % there
+and to 0.0137 % at the fast and hot crossing.
 
 ### Design review
 
@@ -299,7 +300,11 @@ machine (`bitstream_run_time`, `replay_run_time`), and they run with a limit of 
 The solver trial (R5-3, design notes) admitted KLU with a 3 fC charge floor and an 8 ns step limit,
 at 0.83 and 0.92 of the stock run's time at tt in two batches: its gain is small, because the charge
 floor doubles the rejected steps. The stock setting itself was not admitted: at the strobes it lies
-3.3 mV from the reference in y2, over the 2 mV cap, because its P1 edge falls up to 150 ps early.
+3.3 mV from the reference in y2, over the 2 mV cap, because its P1 edge falls up to 150 ps early. A
+second trial, of ngspice's truncation factor (trtol 14 to 40 at the adopted setting, design notes),
+admitted nothing: those runs took 0.56 to 0.81 of the adopted setting's analysis time at tt, but
+their start-up took another path and their decisions parted from the reference's within the first ten
+cycles.
 
 ## Set-up and test
 
