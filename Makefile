@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := clock_gen chop_retime tgate chopper bias ota1 ota2 cmfb reference_switches comparator
+LEAVES := clock_gen chop_retime tgate chopper bias ota1 ota2 ota3 cmfb cmfb3 reference_switches comparator cascade_enable
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt

@@ -186,6 +186,62 @@ Weak isolation switches slow the decision
    Symptom: W 0.42 L 0.5 switches cut the kick to 0.71 mV but gave 6.2 mV offset sigma on 4 quick
    samples and 2.9 ns decisions at ss_hot. Fix: W 1 L 0.15.
 
+Stage 2 of the 2-1 cascade
+--------------------------
+
+OTA3's tail 11 % over its current in the slow mode
+   Symptom: with every width of OTA2 halved, OTA3's tail gives 27.1 to 28.5 uA in the slow mode
+   against 25 uA, and 50.0 to 52.8 uA in the fast mode (tt, ss_hot, ff_cold, schematic, operating
+   points of the ota3_loop deck). Cause: halving each width halves the finger width to 2 um while the
+   VBP diode keeps 4 um fingers, and narrow fingers carry more current per um, as in "CMFB level 70 mV
+   away" above. Not changed, so that every width stays half of OTA2's: 1.8 um fingers would give 25.0
+   to 26.6 uA in the slow mode but 45.9 to 48.7 uA in the fast mode. OTA3's loop rows hold with 21
+   degrees of margin or more either way.
+
+Cr3a sized with a capacitance formula the kit model does not use
+   Symptom: the first Cr3a, W = L = 5.43 um from an area and perimeter formula, measured 62.3 fF
+   through integrator3's coefficient deck, +0.4 % on the D1 path. Cause: the kit's MIM model is area
+   only, 2 fF/um^2 (W + 0.15 um) (L + 0.15 um) at typical passives. Fix: W = L = 5.42 um, an eighth
+   of a unit within 0.06 %; the 0.15 um edge term moves it by -2.2 and +2.2 % at the low and high
+   capacitor corners, which costs the cascade little (a 20 % error on the D1 path costs 0.8 dB).
+
+Stage 2's coefficients read while P2 had begun
+   Symptom: the model's coefficient deck of integrator3 first fitted all three coefficients 2.4 % high,
+   with a 157 uV residue. Cause: y3 was read 0.5 ns before P2A's rise, when the switching that starts
+   P2 already moves it. Fix: read y3 at the end of P1, 0.5 ns before P1A falls, as the chopper-swap fit
+   reads y1; the residue fell to 3.6 uV and the coefficients to 0.249657, 0.031336 and 0.249690 at tt
+   (fast mode, ideal 0.25, 0.03125, 0.25).
+
+A planted fault on the D1 path that the cascade's rows cannot see
+   Symptom: Cr3a switched by D2 in place of D1, as a planted fault, moved the model's cascade at tt
+   only from 90.78 to 90.53 dB (slow mode) and 89.70 dB (fast mode), and its dynamic range not at all,
+   though the coefficient deck read the D1 path at -100 %. Cause: without the D1 term stage 2 still
+   digitizes -e1 up to a term in v1 that the canceller shapes three times, and the leaked first-stage
+   error stays under the thermal floor. Fix: the planted fault on stage 2 crosses Cs3's sides, so stage
+   2 integrates -0.25 y2: the model's cascade falls to 79.0 dB at tt (signoff sim on a patched copy),
+   under the 88 dB of sndr_cascade_22k.
+
+The CASCADE gate's delays unequal across the phase family
+   Symptom: the first cascade_enable passed P1..P2AB with delays 54 ps apart at tt and 102 ps at
+   ss_hot, the NAND paths faster on rise than the NOR paths. Cause: series pairs drawn at twice the
+   width, where two short-channel devices in series lose little strength. Fix: series pairs at 1.4
+   times (nMOS) and 1.75 times (pMOS); 23 to 44 ps at tt, ss_hot and ff_cold with estimated loads.
+   With integrator3's and comparator 2's measured gate loads (Q1 81 fF, Q2 146 fF, up to 2.4 times the
+   estimate) those widths spread 98 and 129 ps and slowed the edges to 0.36 and 0.48 ns (tt, ss_hot).
+   Fix: the Q1, Q2, Q1A and Q2A paths sized for those loads: 27 and 47 ps, edges 0.16 and 0.22 ns, the
+   non-overlap changed by -3.6 and -14.5 ps (cascade_enable bench, schematic).
+
+A bias-line switch too weak near 1 V
+   Symptom: the switch that passes VBNC to OTA3 measured 9.6 kohm at tt (W 1/2) and still 34 kohm at
+   ss_cold at twice the width, standard Vt. Cause: near 1 V neither device of the transmission gate is
+   well on. Fix: low-Vt devices for VBNC (n 2 / p 4 at L 0.35) and VBCM (1 / 2): under 3.6 kohm at
+   tt, ss_hot, ff_cold and ss_cold.
+
+The cascade_enable bench's figures printed empty
+   Symptom: the transient's figures came out empty. Cause: the ``op`` run for the switch resistance
+   came after ``tran`` and made the operating point the current plot. Fix: print the transient's
+   figures before ``op``.
+
 Tools and benches
 -----------------
 

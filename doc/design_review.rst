@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the specification and the
 plan. Findings DR-1 to DR-8 came from that first round. A second reading of the plan and the
-specification gave cases R2-1 to R2-3, a review of the first circuit gave R3-1 to R3-6, and a review
-of the signed-off modulator gave R4-1 to R4-5, and a review of the verification plan, the canceller's
-logic and CI time gave R5-1 to R5-5. Each finding is listed with the bench and figure that
-show it handled, and its state. Figures name the run that made them in the README's results table.
+specification gave cases R2-1 to R2-3, a review of the first circuit gave R3-1 to R3-6, a review
+of the signed-off modulator gave R4-1 to R4-5, a review of the plan of the 2-1 cascade gave CR-1 to
+CR-4, and a review of the verification plan, the canceller's logic and CI time gave R5-1 to R5-5.
+Each finding is listed with the bench and figure that show it handled, and its state. Figures name
+the run that made them in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +222,36 @@ show it handled, and its state. Figures name the run that made them in the READM
      - minor
      - Left as it is; a preamplifier or neutralisation would cut more.
      - ``comparator``: ``kickback_mv``; ``comparator_kickback`` in ``signoff/pending``. Listed.
+   * - CR-1
+     - A model stage 2 that makes its own decisions parts from a correct transistor stage 2 where y3 sits
+       within millivolts of zero, and no row judged Y on transistors.
+     - serious
+     - The model's stage 2 is driven by the transistor y2, D1 and D2 in the fast-mode replay, within 2 %
+       of VREF rms, its decision compared with D2 only where abs(y3) is over 10 mV; later the
+       canceller's words in d_cosim.
+     - Stage 2 is not yet in the whole-modulator runs, so the replay of stage 2 (``int3_agreement``,
+       ``int3_decision_mismatches``) is not built (``cascade_mode`` in ``signoff/pending``). Open.
+   * - CR-2
+     - Stage 2 adds about 43 % to each time point of a whole-modulator run, past signoff's 30 minutes
+       for the longest runs.
+     - serious
+     - Slow-mode runs with CASCADE low, fast-mode runs with CASCADE high, no ninth run, the run time
+       cut first, ff_cold timed with stage 2 before it enters CI, no run over 20 minutes in CI.
+     - The solver trial (R5-3); the ff_cold runs with stage 2 timed (README, R5-1). Stage 2 is not
+       in the CI runs. Open.
+   * - CR-3
+     - The cascade's noise estimate assumed a stage 1 that had not been built.
+     - minor
+     - The estimate quotes the loop as built.
+     - ``model``: ``sndr_cascade_22k``, ``sndr_cascade_44k`` and ``dr_cascade_22k`` at every corner
+       (model, stage 2's parameters from OTA3's deck and integrator3's coefficient deck). Built.
+   * - CR-4
+     - A gain error on stage 2's y2 path costs far more than one on its D1 path.
+     - minor
+     - Cs3 and Ci3 are one and four units of int2's 0.5 pF MIM; Cr3a is one small MIM of its own.
+     - ``spice/integrator3.spice``; the model prints ``int3_y2_path_error_pct`` and
+       ``int3_d1_path_error_pct`` from integrator3's coefficient deck; the common-centroid layout is
+       not drawn. Built in the schematic.
    * - R5-1
      - Stage 2's devices stay in the netlist of the slow-mode runs with CASCADE low and cost time
        although they are off, so the slow-mode ff_cold bitstream run would pass 20 minutes.
@@ -244,8 +275,8 @@ show it handled, and its state. Figures name the run that made them in the READM
        tight numerics; the candidate keeps the reference's decisions and stays within 1.5 times the
        stock run's distance or 0.5 mV, and never over 2 mV. ``make solver-trial`` runs it with
        ``benches/solver_trial.sp`` and ``scripts/solver_trial.py``.
-     - The design notes' table; KLU with a 3 fC charge floor and an 8 ns step limit (16 ns in the
-       slow mode) adopted. Built.
+     - The design notes' tables; KLU with a 3 fC charge floor and an 8 ns step limit in both modes
+       adopted; a larger truncation factor (trtol 14 to 40) not admitted. Built.
    * - R5-4
      - The exact check of the canceller's words ran past the end of the recorded replay.
      - serious

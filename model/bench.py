@@ -1,4 +1,5 @@
-"""The `model` command bench: the model's parameters from block decks at the corner, SNDR and dynamic range."""
+"""The `model` command bench: the model's parameters from block decks at the corner, SNDR and dynamic range
+of the bitstream and of the 2-1 cascade's word Y."""
 
 import json
 import math
@@ -18,6 +19,7 @@ N_FFT = 2 ** 17          # 512 bins in either band (OSR 128), 43 Hz apart in the
 N_WARM = 2048            # cycles dropped before the record: the loop's start from zero
 DR_LEVELS = [-100, -90, -80, -70, -60, -50, -40, -30, -20, -10, -6, -3]
 SEED_CAPS = 11           # the capacitor mismatch draw
+SEED_CAPS_STAGE2 = 12    # stage 2's capacitor mismatch draw
 SEED_RUN = 1000          # noise of each model run: SEED_RUN + the run's index
 # the short run's sampling phases from cycle 12 on are fitted: the supply ramp, bias and both CMFB loops
 # have settled by then in the fast mode
@@ -42,12 +44,24 @@ def model_sndr(p, fs, band, level, seed, chopped=True):
     return result, y1[N_WARM:], y2[N_WARM:]
 
 
-def dynamic_range(p, fs, band, chopped=True):
+def model_cascade(p, fs, band, level, seed, chopped=True, cascade=True):
+    """SNDR (dB) of the canceller's word Y at the level and clock, from the SNDR code; stage 1 runs as in
+    model_sndr with the same seed. Returns the result and the run's sequences after the warm-up."""
+    run = loop.simulate_cascade(tone(level, fs, N_FFT), fs, p, seed, chopped, cascade)
+    run = {key: value[N_WARM:] for key, value in run.items()}
+    return sndr.analyse(run["Y"], fs, band), run
+
+
+def dynamic_range(p, fs, band, chopped=True, cascade=False):
     """Full scale against the level at which SNDR extrapolates to 0 dB: a straight line fitted to
-    SNDR against level where SNDR is over 10 dB and the level at most -20 dBFS."""
+    SNDR against level where SNDR is over 10 dB and the level at most -20 dBFS. With cascade, of the
+    canceller's Y rather than the bitstream."""
     levels, values = [], []
     for index, level in enumerate(DR_LEVELS):
-        result, _, _ = model_sndr(p, fs, band, level, SEED_RUN + 100 + index, chopped)
+        if cascade:
+            result, _ = model_cascade(p, fs, band, level, SEED_RUN + 100 + index, chopped)
+        else:
+            result, _, _ = model_sndr(p, fs, band, level, SEED_RUN + 100 + index, chopped)
         levels.append(level)
         values.append(result.sndr_db)
     levels, values = np.array(levels, float), np.array(values)
@@ -157,6 +171,43 @@ def capacitors(env, ota1):
     return c1, c2
 
 
+def stage2_figures(env):
+    """OTA3 in integrator3 at both speeds, and integrator3's coefficients from its own transient deck."""
+    args = (env["folder"], env["header"], env["netlist"])
+    ota3 = {speed: blocks.ota_deck("ota3", speed, *args) for speed in (0, 1)}
+    values, waves = blocks.int3_coeffs_deck(*args)
+    coeffs = params.stage2_fit(values, waves, env["vdd"], blocks.crossings)
+    return ota3, coeffs
+
+
+def stage2_capacitors(ota1):
+    """Stage 2's capacitors from its schematic (spice/integrator3.spice), with the kit's MIM capacitance per
+    area at the corner and a mismatch draw of their own."""
+    rng = np.random.default_rng(SEED_CAPS_STAGE2)
+    with open(os.path.join(blocks.ROOT, "spice/integrator3.spice")) as handle:
+        return params.third_integrator_caps(handle.read(), ota1["mim_ca_ff_per_um2"], ota1["mim_dw_um"], rng)
+
+
+def stage2_parameters(model, cmp, ota3, c3, coeffs):
+    """Stage 2's parameters in both modes, added to the model's. Its coefficients are the steps fitted
+    from the coefficient deck, which runs in the fast mode, times 1 + 1/T2 of OTA3 in the fast mode: the
+    settled step of loop.settled is a u / (1 + 1/T2), and the model's integration applies that again.
+    Finite gain, settling, swing and noise come from OTA3's deck at each speed, the capacitors from the
+    schematic (for kT/C and the summing node's parasitic), comparator 2's offset from the comparator
+    deck (the same cell as comparator 1)."""
+    caps = {name: (c3[f"{name}_p"] + c3[f"{name}_n"]) / 2 for name in ("cs", "cra", "crb", "ci")}
+    scale = 1 + params.gain_fit(ota3[1])["g0"]
+    for speed in (0, 1):
+        i3 = params.integrator(ota3[speed], caps["cs"] + caps["cra"] + caps["crb"], caps["ci"],
+                               model[speed]["int1"]["t_int_s"])
+        i3.update({"a": coeffs["k_y2"] * scale, "k_v1": coeffs["k_v1"] * scale, "k_v2": coeffs["k_v2"] * scale,
+                   "cs_f": caps["cs"], "cra_f": caps["cra"], "crb_f": caps["crb"], "ci_f": caps["ci"]})
+        o3 = params.noise_fit(ota3[speed])
+        o3["offset_v"] = ota3[speed]["offset_mv"] * 1e-3
+        model[speed].update({"int3": i3, "ota3": o3, "comparator2": {"offset_v": cmp["offset_mv"] * 1e-3}})
+    return model
+
+
 def first_integrator(ota1, c1, t_int, loss):
     """The first integrator's parameters at one speed, with its chopper-swap loss."""
     cs1 = (c1["cs_p"] + c1["cs_n"]) / 2
@@ -188,6 +239,87 @@ def parameters(env, cmp, ota, c1, c2, t_int_fast, period_fast, loss):
         model[speed] = {"temp_c": env["temp"], "int1": i1, "int2": i2, "ota1": o1, "ota2": o2,
                         "comparator": {"offset_v": cmp["offset_mv"] * 1e-3}}
     return model
+
+
+def say_block(tag, b):
+    """An integrator's loop parameters."""
+    say(f"{tag}_a", b["a"])
+    say(f"{tag}_loop_gain_db", -20 * math.log10(b["g0"]))
+    say(f"{tag}_inv_gain_quadratic", b["gq2"])
+    say(f"{tag}_hold_to_integrate_gain_ratio", b["g1"])
+    say(f"{tag}_cp_ff", b["cp_f"] * 1e15)
+    say(f"{tag}_load_pf", b["load_f"] * 1e12)
+    say(f"{tag}_tau_ns", b["tau_s"] * 1e9)
+    say(f"{tag}_slew_v_per_us", b["slew_v_per_s"] * 1e-6)
+    say(f"{tag}_clip_high_v", b["y_hi_v"])
+    say(f"{tag}_clip_low_v", b["y_lo_v"])
+
+
+def say_noise(tag, o):
+    """An OTA's noise and offset."""
+    say(f"{tag}_white_nv_per_rthz_estimate", 1e9 * math.sqrt(o["white_density_v2_hz"]))
+    say(f"{tag}_noise_1k_nv_per_rthz_estimate", 1e9 * math.sqrt(o["density_1k_v2_hz"]))
+    say(f"{tag}_noise_bandwidth_mhz", o["enbw_hz"] * 1e-6)
+    say(f"{tag}_sampled_white_uv_estimate", 1e6 * math.sqrt(o["white_v2"]))
+    say(f"{tag}_flicker_k_estimate", o["flicker_k"])
+    say(f"{tag}_flicker_alpha_estimate", o["flicker_alpha"])
+    say(f"{tag}_offset_mv", o["offset_v"] * 1e3)
+
+
+def cascade_figures(env, cmp, ota1, model, chopped):
+    """Stage 2's parameters at the corner, and SNDR, dynamic range and peaks of the cascade's Y."""
+    ota3, coeffs = stage2_figures(env)
+    c3 = stage2_capacitors(ota1)
+    stage2_parameters(model, cmp, ota3, c3, coeffs)
+    with open(os.path.join(env["folder"], "model_params.json"), "w") as handle:
+        json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "chopped": chopped, "modes": model,
+                   "int3_fit": coeffs}, handle, indent=1)
+
+    say("int3_k_y2", coeffs["k_y2"])
+    say("int3_k_v1", coeffs["k_v1"])
+    say("int3_k_v2", coeffs["k_v2"])
+    # the canceller expects k_y2 = k_v2 (Cs3 = Cr3b) and k_v1 = k_v2 / 8 (Cr3a = Cr3b / 8)
+    say("int3_y2_path_error_pct", 100 * (coeffs["k_y2"] / coeffs["k_v2"] - 1))
+    say("int3_d1_path_error_pct", 100 * (8 * coeffs["k_v1"] / coeffs["k_v2"] - 1))
+    say("int3_fit_leak", coeffs["leak"])
+    say("int3_fit_offset_mv", 1e3 * coeffs["offset_v"])
+    say("int3_fit_residual_uv", 1e6 * coeffs["residual_v"])
+    say("int3_fit_cycles", coeffs["cycles"])
+    say("int3_fit_y3_low_v", coeffs["y3_low_v"])
+    say("int3_fit_y3_high_v", coeffs["y3_high_v"])
+    for name in ("cs", "cra", "crb", "ci"):
+        say(f"{name}3_pf", model[0]["int3"][f"{name}_f"] * 1e12)
+    say("comparator2_offset_mv", model[0]["comparator2"]["offset_v"] * 1e3)
+    for speed in (0, 1):
+        say_block(f"int3_s{speed}", model[speed]["int3"])
+        say_noise(f"ota3_s{speed}", model[speed]["ota3"])
+    sys.stdout.flush()
+
+    try:
+        slow, run_slow = model_cascade(model[0], FS_SLOW, BAND_SLOW, LEVEL_DBFS, SEED_RUN, chopped)
+        fast, run_fast = model_cascade(model[1], 2 * FS_SLOW, 2 * BAND_SLOW, LEVEL_DBFS, SEED_RUN + 1, chopped)
+        _, run_1db = model_cascade(model[0], FS_SLOW, BAND_SLOW, -1.0, SEED_RUN + 2, chopped)
+        off = sndr.analyse(loop.canceller(run_slow["v1"], run_slow["v2"], cascade=False), FS_SLOW, BAND_SLOW)
+        dr, dr_slope, _, _ = dynamic_range(model[0], FS_SLOW, BAND_SLOW, chopped, cascade=True)
+    except (sndr.SpectrumError, params.ParamError) as error:
+        print(f"model: no cascade SNDR or dynamic range figure: {error}")
+        print(f"model: no cascade SNDR or dynamic range figure: {error}", file=sys.stderr)
+        return
+    say("sndr_cascade_22k_db", slow.sndr_db)
+    say("sndr_cascade_44k_db", fast.sndr_db)
+    say("dr_cascade_22k_db", dr)
+    say("dr_cascade_line_slope", dr_slope)
+    say("sndr_cascade_low_22k_db", off.sndr_db)
+    for name, result in (("22k", slow), ("44k", fast)):
+        say(f"signal_cascade_{name}_dbfs", result.signal_dbfs)
+        if result.largest_harmonic is not None:
+            say(f"largest_harmonic_cascade_{name}_dbc", result.largest_harmonic.level_dbc)
+            say(f"largest_harmonic_cascade_{name}_order", result.largest_harmonic.order)
+    # y3 in volts (differential), x2 in units of VREF, as stage 2's input
+    for name, run in (("22k_m3dbfs", run_slow), ("44k_m3dbfs", run_fast), ("22k_m1dbfs", run_1db)):
+        say(f"y3_peak_{name}_v", float(np.max(np.abs(run["y3"]))))
+        say(f"x2_peak_{name}", float(np.max(np.abs(run["x2"]))))
+    say("y_word_peak_22k_m3dbfs", float(np.max(np.abs(run_slow["Y"]))))
 
 
 def say_loss(loss, prefix="chop_loss"):
@@ -265,30 +397,14 @@ def main():
     say("comparator_offset_mv", cmp["offset_mv"])
     say("t_int_fast_ns", t_int_fast * 1e9)
     for speed in (0, 1):
-        m = model[speed]
         for block in ("int1", "int2"):
-            b = m[block]
-            tag = f"{block}_s{speed}"
-            say(f"{tag}_a", b["a"])
-            say(f"{tag}_loop_gain_db", -20 * math.log10(b["g0"]))
-            say(f"{tag}_inv_gain_quadratic", b["gq2"])
-            say(f"{tag}_hold_to_integrate_gain_ratio", b["g1"])
-            say(f"{tag}_cp_ff", b["cp_f"] * 1e15)
-            say(f"{tag}_load_pf", b["load_f"] * 1e12)
-            say(f"{tag}_tau_ns", b["tau_s"] * 1e9)
-            say(f"{tag}_slew_v_per_us", b["slew_v_per_s"] * 1e-6)
-            say(f"{tag}_clip_high_v", b["y_hi_v"])
-            say(f"{tag}_clip_low_v", b["y_lo_v"])
+            say_block(f"{block}_s{speed}", model[speed][block])
         for block in ("ota1", "ota2"):
-            o = m[block]
-            tag = f"{block}_s{speed}"
-            say(f"{tag}_white_nv_per_rthz_estimate", 1e9 * math.sqrt(o["white_density_v2_hz"]))
-            say(f"{tag}_noise_1k_nv_per_rthz_estimate", 1e9 * math.sqrt(o["density_1k_v2_hz"]))
-            say(f"{tag}_noise_bandwidth_mhz", o["enbw_hz"] * 1e-6)
-            say(f"{tag}_sampled_white_uv_estimate", 1e6 * math.sqrt(o["white_v2"]))
-            say(f"{tag}_flicker_k_estimate", o["flicker_k"])
-            say(f"{tag}_flicker_alpha_estimate", o["flicker_alpha"])
-            say(f"{tag}_offset_mv", o["offset_v"] * 1e3)
+            say_noise(f"{block}_s{speed}", model[speed][block])
+    sys.stdout.flush()
+
+    # the 2-1 cascade mode: stage 2 and the canceller, after every figure of stage 1
+    cascade_figures(env, cmp, ota[("ota1", 1)], model, chopped)
 
 
 def run(entry, name):

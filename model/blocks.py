@@ -145,6 +145,15 @@ def chop_loss_deck(folder, header, netlist):
     return transient_deck("model/decks/chop_loss.sp", "chop_loss", "chop_loss.txt", 1, folder, header, netlist)
 
 
+def int3_coeffs_deck(folder, header, netlist):
+    """integrator3 with the real clock phases, known y2 and static D1, D2 patterns, in fast mode."""
+    values, waves = transient_deck("model/decks/int3_coeffs.sp", "int3_coeffs", "int3_coeffs.txt", 1, folder,
+                                   header, netlist)
+    if "nservo" not in values:
+        raise BlockError("int3_coeffs: no line for nservo")
+    return values, waves
+
+
 def crossings(time, wave, level, rising):
     """Times at which wave crosses level, rising or falling, by linear interpolation."""
     above = wave > level

@@ -47,6 +47,32 @@ Noise (each an input-referred sequence, one value a cycle): kT/C of the first in
 capacitors, OTA1's sampled noise (white and flicker) multiplied by the chopping sign, the second
 integrator's kT/C and OTA2's noise (not chopped). Offsets: OTA1's (chopped with its noise), OTA2's and
 the comparator's.
+
+Stage 2 of the 2-1 cascade (architecture, "2-1 cascade mode"), in the same cycle n:
+
+    P1   comparator 2 strobes with comparator 1:  v2[n] = +1 if y3[n-1] > vos_cmp2 else -1
+         Cs3 samples y2[n-1], the value that comparator 1 strobes
+    P2   y3[n] from y3[n-1], a3 (x2[n] - v2[n]),  x2[n] = c (8 y2[n-1] - v1[n])   (third integrator)
+
+With a3 = 1/4 and c = 1/8 that is y3 += 0.25 y2 - v1 / 32 - 0.25 v2. The circuit's three coefficients
+are measured, not taken from the equation:
+
+    y3 += k_y2 y2[n-1] - k_v1 v1[n] - k_v2 v2[n]
+
+with OTA3's finite gain, settling, swing and noise acting on it as OTA2's act on the second integrator
+(integrate() with a = k_y2). Stage 2's input in units of its own reference is x2 = (k_y2 y2 - k_v1 v1) / k_v2.
+
+Canceller. With e1[n] = v1[n] - 8 y2[n-1], the first stage's quantization error in the units of an
+unscaled loop, the loop above gives V1 = z^-2 X + (1 - z^-1)^2 E1, and stage 2, a first-order loop on
+x2 = -c e1, gives V2 = -c z^-1 E1 + (1 - z^-1) E2. So
+
+    Y[n] = v1[n-1] + 8 (v2[n] - 2 v2[n-1] + v2[n-2])   (CASCADE high)
+    Y[n] = v1[n-1]                                      (CASCADE low)
+
+is z^-3 X + 8 (1 - z^-1)^3 E2 with CASCADE high: E1 cancels, and Y is an odd integer from -33 to +33 in
+units of VREF. A delay one cycle off in the canceller or in stage 2's sampling of y2 leaves
+(1 - z^-1)^3 E1 in Y, shaped as often as E2's term and without its factor 8, so the SQNR hardly moves
+(107.2 dB either way in the ideal loop at -3 dBFS); the identity above shows it exactly.
 """
 
 import numpy as np
@@ -134,6 +160,49 @@ def run_loop(x, p1, p2, a2, b2, e1, e2, vos_cmp):
 
 
 @njit
+def run_second_stage(y2, v1, p3, k_v1, k_v2, e3, vos_cmp2):
+    """Stage 2 of the cascade, driven by the first stage; returns v2, y3 and x2 each cycle.
+
+    y2[n] is y2 after cycle n's integration and v1[n] the decision of cycle n, as run_loop returns them.
+    p3: the third integrator's vector (integrator_vector), its a being k_y2; k_v1, k_v2: its coefficients
+    on v1 and v2. e3: its noise each cycle, referred to its output step (kT/C and OTA3).
+    """
+    n = y2.shape[0]
+    v2 = np.empty(n)
+    y3 = np.empty(n)
+    x2 = np.empty(n)
+    k_y2 = p3[0]
+    y2_held = 0.0       # y2[n-1]: run_loop's start, the value comparator 1 strobes in cycle 0
+    y3_prev = 0.0
+    for k in range(n):
+        v2k = 1.0 if y3_prev > vos_cmp2 else -1.0
+        # the step k_y2 y2 - k_v1 v1 - k_v2 v2 + e3, written as k_y2 u3
+        u3 = y2_held - (k_v1 * v1[k] + k_v2 * v2k - e3[k]) / k_y2
+        y3k = integrate(y3_prev, u3, k_y2, p3[1], p3[2], p3[3], p3[4], p3[5], p3[6], p3[7], p3[8], p3[9])
+        v2[k] = v2k
+        y3[k] = y3k
+        x2[k] = (k_y2 * y2_held - k_v1 * v1[k]) / k_v2
+        y3_prev = y3k
+        y2_held = y2[k]
+    return v2, y3, x2
+
+
+def canceller(v1, v2, cascade=True):
+    """The canceller's word Y[n] in units of VREF, from the decisions v1, v2 (+-1) of cycles 0 to n.
+
+    The history before cycle 0 is +1, the loop's start (run_loop's v_prev).
+    """
+    v1 = np.asarray(v1, dtype=float)
+    v1_last = np.concatenate(([1.0], v1[:-1]))
+    if not cascade:
+        return v1_last
+    v2 = np.asarray(v2, dtype=float)
+    v2_last = np.concatenate(([1.0], v2[:-1]))
+    v2_before = np.concatenate(([1.0, 1.0], v2[:-2]))[:len(v2)]
+    return v1_last + 8 * (v2 - 2 * v2_last + v2_before)
+
+
+@njit
 def replay_first(x, v, v_start, y1_start, p1, e1):
     """The first integrator alone, driven by a recorded input x and bitstream v, from y1_start at the
     end of the cycle before whose decision was v_start."""
@@ -210,6 +279,19 @@ def noise_sequences(n, fs, params, rng, chopped=True):
     return e1, e2
 
 
+def third_integrator_noise(n, fs, params, rng):
+    """Stage 2's noise referred to its output step, as the second integrator's: kT/C of Cs3, Cr3a and
+    Cr3b (4 kT (Cs3 + Cr3a + Cr3b) / Ci3^2) and OTA3's noise and offset times (Cs3 + Cr3a + Cr3b) / Ci3."""
+    k_t = 1.380649e-23 * (params["temp_c"] + 273.15)
+    i3 = params["int3"]
+    o3 = params["ota3"]
+    switched = i3["cs_f"] + i3["cra_f"] + i3["crb_f"]
+    ktc3 = np.sqrt(4 * k_t * switched) / i3["ci_f"] * rng.standard_normal(n)
+    ota3 = (np.sqrt(o3["white_v2"]) * rng.standard_normal(n)
+            + flicker_sequence(n, fs, o3["flicker_k"], o3["flicker_alpha"], rng) + o3["offset_v"])
+    return ktc3 + switched / i3["ci_f"] * ota3
+
+
 def simulate(x, fs, params, seed, chopped=True):
     """Run the modulator on the input x (units of VREF) at clock fs; returns v, y1, y2."""
     rng = np.random.default_rng(seed)
@@ -218,3 +300,19 @@ def simulate(x, fs, params, seed, chopped=True):
     i2 = params["int2"]
     return run_loop(np.asarray(x, dtype=float), integrator_vector(i1), integrator_vector(i2),
                     i2["a"], i2["b"], e1, e2, params["comparator"]["offset_v"])
+
+
+def simulate_cascade(x, fs, params, seed, chopped=True, cascade=True):
+    """The 2-1 cascade on the input x: stage 1 exactly as simulate() runs it with the same seed, then
+    stage 2 and the canceller. Returns a dict of v1, v2, y1, y2, y3, x2 and Y, one value a cycle."""
+    rng = np.random.default_rng(seed)
+    e1, e2 = noise_sequences(len(x), fs, params, rng, chopped)
+    i1 = params["int1"]
+    i2 = params["int2"]
+    v1, y1, y2 = run_loop(np.asarray(x, dtype=float), integrator_vector(i1), integrator_vector(i2),
+                          i2["a"], i2["b"], e1, e2, params["comparator"]["offset_v"])
+    e3 = third_integrator_noise(len(x), fs, params, rng)
+    i3 = params["int3"]
+    v2, y3, x2 = run_second_stage(y2, v1, integrator_vector(i3), i3["k_v1"], i3["k_v2"], e3,
+                                  params["comparator2"]["offset_v"])
+    return {"v1": v1, "v2": v2, "y1": y1, "y2": y2, "y3": y3, "x2": x2, "Y": canceller(v1, v2, cascade)}

@@ -140,6 +140,19 @@ def second_integrator_caps(netlist_text, ca, dw, rng):
     return caps
 
 
+def third_integrator_caps(netlist_text, ca, dw, rng):
+    """Cs3, Cr3a, Cr3b and Ci3 of each side from int3_network (spice/integrator3.spice, schematic)."""
+    units = mim_units(subckt_lines(netlist_text, "int3_network"))
+    caps = {}
+    for side, top, sample, ref_a, ref_b, summing, out in (("p", "tp", "sbp", "rap", "rbp", "gn", "op"),
+                                                          ("n", "tn", "sbn", "ran", "rbn", "gp", "on")):
+        caps[f"cs_{side}"], _ = group(units, top, sample, ca, dw, rng)
+        caps[f"cra_{side}"], _ = group(units, top, ref_a, ca, dw, rng)
+        caps[f"crb_{side}"], _ = group(units, top, ref_b, ca, dw, rng)
+        caps[f"ci_{side}"], _ = group(units, summing, out, ca, dw, rng)
+    return caps
+
+
 def gain_fit(figs):
     """1/T2(y) = g0 + gq1 y + gq2 y^2 through the integration loop gains at 0 and +-0.4 V, and
     g1 = T2(0) / T1(0), the ratio of the two phases' loop gains at 0 V."""
@@ -247,3 +260,63 @@ def hold_fit(values, waves, vdd, crossings, first_cycle=HOLD_FIRST_CYCLE, least_
     residual = float(np.sqrt(np.mean((b - a @ np.array([lam, mu, c])) ** 2)))
     return {"hold_leak": float(lam), "hold_v": float(mu), "hold_offset_v": float(c),
             "hold_fit_residual_v": residual, "hold_phases": len(rows)}
+
+
+def stage2_fit(values, waves, vdd, crossings, least_cycles=24):
+    """integrator3's coefficients from the coefficient deck's run (model/decks/int3_coeffs.sp).
+
+    Each cycle n from the end of the deck's warm-up on gives one step of y3, read 0.5 ns before P1A
+    falls in cycle n and in cycle n + 1: the held output at the end of the sampling phase, before the
+    switches that end it move y3 for a moment, which is not a change of charge (as in hold_fit). y2 is
+    read at the pins at the same time in cycle n (what Cs3 takes), D1 and D2 in the middle of P2A. The
+    steps are fitted, by least squares, as
+
+        y3[n+1] - y3[n] = k_y2 y2 - k_v1 v1 - k_v2 v2 - leak y3[n] + c
+
+    The leak holds OTA3's finite gain (the settled step's y (1/T1 - 1/T2)); the fit's rms residue is
+    returned with it.
+    """
+    time = waves["time"]
+    half = vdd / 2
+    t0, period = values["t0_s"], values["tclk_s"]
+    first = int(values["nservo"]) + 1
+    rise = crossings(time, waves["p2a"], half, True)
+    fall = crossings(time, waves["p2a"], half, False)
+    p1a_fall = crossings(time, waves["p1a"], half, False)
+    by_cycle = {}
+    for t in p1a_fall:
+        by_cycle[int(math.floor((t - t0) / period)) + 1] = t
+    rows, steps = [], []
+    for cycle in sorted(by_cycle):
+        if cycle < first or cycle + 1 not in by_cycle:
+            continue
+        t_sample, t_next = by_cycle[cycle], by_cycle[cycle + 1]
+        starts = rise[(rise > t_sample) & (rise < t_next)]
+        ends = fall[(fall > t_sample) & (fall < t_next)]
+        if len(starts) != 1 or len(ends) != 1:
+            raise ParamError(f"stage 2 fit: cycle {cycle} has {len(starts)} rises and {len(ends)} falls of P2A "
+                             "between two falls of P1A, not one each")
+        t_mid = (starts[0] + ends[0]) / 2
+        levels = []
+        for name in ("d1", "d2"):
+            level = np.interp(t_mid, time, waves[name])
+            if abs(level - half) < 0.3 * vdd:
+                raise ParamError(f"stage 2 fit: {name.upper()} undecided in P2 of cycle {cycle}")
+            levels.append(1.0 if level > half else -1.0)
+        y2 = np.interp(t_sample - 0.5e-9, time, waves["y2"])
+        before = np.interp(t_sample - 0.5e-9, time, waves["y3"])
+        after = np.interp(t_next - 0.5e-9, time, waves["y3"])
+        rows.append([y2, -levels[0], -levels[1], -before, 1.0])
+        steps.append(after - before)
+    if len(rows) < least_cycles:
+        raise ParamError(f"stage 2 fit: {len(rows)} cycles to fit, fewer than {least_cycles}")
+    a = np.array(rows)
+    b = np.array(steps)
+    if np.linalg.matrix_rank(a) < a.shape[1]:
+        raise ParamError("stage 2 fit: y2, D1 and D2 do not vary independently over the fitted cycles")
+    fit, *_ = np.linalg.lstsq(a, b, rcond=None)
+    residual = float(np.sqrt(np.mean((b - a @ fit) ** 2)))
+    k_y2, k_v1, k_v2, leak, offset = (float(value) for value in fit)
+    return {"k_y2": k_y2, "k_v1": k_v1, "k_v2": k_v2, "leak": leak, "offset_v": offset,
+            "residual_v": residual, "cycles": len(rows), "y3_low_v": float(np.min(-a[:, 3])),
+            "y3_high_v": float(np.max(-a[:, 3]))}

@@ -1,23 +1,30 @@
 """SNDR of a record: the modulator's bitstream or any sampled signal, from its windowed FFT.
 
-Bitstream file
---------------
-The modulator's bitstream is stored as text::
+Bitstream and word files
+------------------------
+The modulator's bitstream, or the canceller's word stream Y of the 2-1 cascade mode, is stored as text::
 
     # <free comment lines starting with '#'>
     fs_hz = 11289600
     samples = 8192
+    format = words
     data
     1
-    0
+    -7
     ...
 
 The header holds comment lines, one ``fs_hz = <positive number>`` line (the clock, in Hz), one
-``samples = <positive integer>`` line and, last, the line ``data``. After ``data`` come exactly
-``samples`` lines of one value each, 0 or 1: the DOUT level, where 1 means the loop fed back +VREF.
-They read as +1.0 and -1.0, so the stream is in units of VREF and a full-scale sine has amplitude 1.
-Any other line, a missing or repeated header line, a value that is not exactly 0 or 1 and a count of
-values that differs from ``samples`` are errors (SpectrumError naming the file and the line).
+``samples = <positive integer>`` line, at most one ``format = bits`` or ``format = words`` line (bits
+when there is none) and, last, the line ``data``. After ``data`` come exactly ``samples`` lines of one
+value each:
+
+- bits: 0 or 1, the DOUT level, where 1 means the loop fed back +VREF. They read as +1.0 and -1.0.
+- words: the canceller's Y, a decimal integer, odd, from -33 to +33, in units of VREF. It reads as its
+  value, so Y = +-1 reads as the bit would.
+
+Either way the record is in units of VREF and a full-scale sine has amplitude 1. Any other line, a
+missing or repeated header line, a value outside its format's set and a count of values that differs
+from ``samples`` are errors (SpectrumError naming the file and the line).
 
 Measurement
 -----------
@@ -27,7 +34,7 @@ LOBE_BINS are DC's and are neither signal nor noise. The signal is the largest b
 with LOBE_BINS bins either side; everything else in the band is noise and distortion. Levels are
 relative to full scale, a sine of amplitude 1 (0 dBFS).
 
-Command line: ``python3 -m model.sndr FILE --band HZ`` prints ``name = number`` lines; a bad file
+Command line: ``python3 -m model.sndr FILE --band HZ`` (either format) prints ``name = number`` lines; a bad file
 exits 1 with the reason on stderr.
 """
 
@@ -63,6 +70,11 @@ MIN_NOISE_BINS = 8
 HARMONIC_ORDERS = range(2, 10)
 
 _SAMPLES_PATTERN = re.compile(r"[+]?[0-9]+")
+_WORD_PATTERN = re.compile(r"[-+]?[0-9]+")
+
+# the canceller's words: odd, from -WORD_LIMIT to +WORD_LIMIT (v1 + 8 times a second difference of +-1)
+WORD_LIMIT = 33
+FORMATS = ("bits", "words")
 
 
 class SpectrumError(Exception):
@@ -113,8 +125,19 @@ def _positive_int(text, path, number, name):
     return value
 
 
-def read_bitstream(path):
-    """Read a bitstream file; return (bits as +-1.0 in a numpy array, fs_hz)."""
+def _word(token, path, number):
+    """One value of a word file, checked to be the canceller's: an odd integer within +-WORD_LIMIT."""
+    if not _WORD_PATTERN.fullmatch(token):
+        raise SpectrumError(f"{path}, line {number}: value '{token}' is not a whole number")
+    value = int(token)
+    if value % 2 == 0 or abs(value) > WORD_LIMIT:
+        raise SpectrumError(
+            f"{path}, line {number}: value '{token}' is not an odd integer from -{WORD_LIMIT} to +{WORD_LIMIT}")
+    return float(value)
+
+
+def read_record(path):
+    """Read a bitstream or word file; return (values in units of VREF as a numpy array, fs_hz, format)."""
     try:
         with open(path, encoding="utf-8") as handle:
             lines = handle.read().splitlines()
@@ -122,7 +145,9 @@ def read_bitstream(path):
         raise SpectrumError(f"{path}: cannot be read ({error})") from None
 
     fs_hz = samples = None
-    fs_line = samples_line = data_line = None
+    kind = "bits"
+    seen = {}
+    data_line = None
     for number, line in enumerate(lines, start=1):
         text = line.strip()
         if text.startswith("#"):
@@ -132,26 +157,33 @@ def read_bitstream(path):
             break
         key, equals, value = text.partition("=")
         key, value = key.strip(), value.strip()
-        if equals and key in ("fs_hz", "samples"):
-            if (fs_line if key == "fs_hz" else samples_line) is not None:
-                first = fs_line if key == "fs_hz" else samples_line
-                raise SpectrumError(f"{path}, line {number}: a second '{key}' line (the first is line {first})")
+        if equals and key in ("fs_hz", "samples", "format"):
+            if key in seen:
+                raise SpectrumError(f"{path}, line {number}: a second '{key}' line (the first is line {seen[key]})")
+            seen[key] = number
             if key == "fs_hz":
-                fs_hz, fs_line = _positive_float(value, path, number, key), number
+                fs_hz = _positive_float(value, path, number, key)
+            elif key == "samples":
+                samples = _positive_int(value, path, number, key)
+            elif value in FORMATS:
+                kind = value
             else:
-                samples, samples_line = _positive_int(value, path, number, key), number
+                raise SpectrumError(f"{path}, line {number}: format '{value}' is not 'bits' or 'words'")
             continue
         raise SpectrumError(
-            f"{path}, line {number}: '{line}' is not a comment, 'fs_hz = ...', 'samples = ...' or 'data'")
+            f"{path}, line {number}: '{line}' is not a comment, 'fs_hz = ...', 'samples = ...', 'format = ...' "
+            "or 'data'")
 
     if data_line is None:
         raise SpectrumError(f"{path}: no 'data' line (the file has {len(lines)} lines)")
-    if fs_line is None:
+    if "fs_hz" not in seen:
         raise SpectrumError(f"{path}: no 'fs_hz = ...' line before 'data' on line {data_line}")
-    if samples_line is None:
+    if "samples" not in seen:
         raise SpectrumError(f"{path}: no 'samples = ...' line before 'data' on line {data_line}")
+    samples_line = seen["samples"]
 
     values = lines[data_line:]
+    record = np.empty(min(len(values), samples))
     for index, line in enumerate(values):
         number = data_line + 1 + index
         token = line.strip()
@@ -159,15 +191,33 @@ def read_bitstream(path):
             raise SpectrumError(
                 f"{path}, line {number}: '{token}' after the {samples} values declared by 'samples' on line "
                 f"{samples_line} (more values than declared)")
-        if token not in ("0", "1"):
+        if kind == "words":
+            record[index] = _word(token, path, number)
+        elif token in ("0", "1"):
+            record[index] = 1.0 if token == "1" else -1.0
+        else:
             raise SpectrumError(f"{path}, line {number}: value '{token}' is not 0 or 1")
     if len(values) < samples:
         raise SpectrumError(
             f"{path}: truncated, found {len(values)} of {samples} values declared by 'samples' on line "
             f"{samples_line}; the data ends at line {data_line + len(values)}")
+    return record, fs_hz, kind
 
-    bits = np.fromiter((1.0 if line.strip() == "1" else -1.0 for line in values), dtype=float, count=samples)
+
+def read_bitstream(path):
+    """Read a bitstream file; return (bits as +-1.0 in a numpy array, fs_hz)."""
+    bits, fs_hz, kind = read_record(path)
+    if kind != "bits":
+        raise SpectrumError(f"{path}: a file of {kind}, not a bitstream")
     return bits, fs_hz
+
+
+def read_words(path):
+    """Read a word file; return (the words Y in units of VREF as a numpy array, fs_hz)."""
+    words, fs_hz, kind = read_record(path)
+    if kind != "words":
+        raise SpectrumError(f"{path}: a file of {kind}, not of words")
+    return words, fs_hz
 
 
 def write_bitstream(path, bits, fs_hz, comment=""):
@@ -187,6 +237,28 @@ def write_bitstream(path, bits, fs_hz, comment=""):
     data = np.where(values > 0, "1", "0")
     with open(path, "w", encoding="utf-8") as handle:
         handle.write("\n".join(header + data.tolist()) + "\n")
+
+
+def write_words(path, words, fs_hz, comment=""):
+    """Write the canceller's words Y (odd integers from -33 to +33) as a word file read_words reads back."""
+    values = np.asarray(words, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise SpectrumError(f"{path}: the words must be a non-empty sequence, not shape {values.shape}")
+    whole = np.round(values)
+    bad = (whole != values) | (whole % 2 == 0) | (np.abs(whole) > WORD_LIMIT)
+    if bad.any():
+        index = int(np.argmax(bad))
+        raise SpectrumError(f"{path}: word {index} is {values[index]}, not an odd integer from -{WORD_LIMIT} to "
+                            f"+{WORD_LIMIT}")
+    fs_hz = float(fs_hz)
+    if not math.isfinite(fs_hz) or fs_hz <= 0:
+        raise SpectrumError(f"{path}: fs_hz = {fs_hz} is not a positive number")
+    fs_text = str(int(fs_hz)) if fs_hz.is_integer() else repr(fs_hz)
+    header = [f"# {line}".rstrip() for line in comment.splitlines()]
+    header += [f"fs_hz = {fs_text}", f"samples = {values.size}", "format = words", "data"]
+    data = [str(int(value)) for value in whole]
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(header + data) + "\n")
 
 
 def analyse(x, fs_hz, band_hz):
@@ -294,17 +366,17 @@ def analyse(x, fs_hz, band_hz):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m model.sndr", description="SNDR of a bitstream file over the band 0 to HZ.")
-    parser.add_argument("file", help="bitstream file (format in this module's docstring)")
+        prog="python3 -m model.sndr", description="SNDR of a bitstream or word file over the band 0 to HZ.")
+    parser.add_argument("file", help="bitstream or word file (formats in this module's docstring)")
     parser.add_argument("--band", type=float, required=True, metavar="HZ", help="upper edge of the band in Hz")
     args = parser.parse_args(argv)
     try:
-        bits, fs_hz = read_bitstream(args.file)
+        record, fs_hz, _ = read_record(args.file)
     except SpectrumError as error:
         print(f"model.sndr: {error}", file=sys.stderr)
         return 1
     try:
-        result = analyse(bits, fs_hz, args.band)
+        result = analyse(record, fs_hz, args.band)
     except SpectrumError as error:
         print(f"model.sndr: {args.file}: {error}", file=sys.stderr)
         return 1

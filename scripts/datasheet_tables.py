@@ -53,6 +53,11 @@ MODEL_PARAMETERS = [
     ("y2_peak_22k_v", "y2 peak at -3 dBFS, slow mode (V, differential)"),
     ("y1_peak_44k_v", "y1 peak at -3 dBFS, fast mode (V, differential)"),
     ("y2_peak_44k_v", "y2 peak at -3 dBFS, fast mode (V, differential)"),
+    ("int3_s1_loop_gain_db", "OTA3 loop gain in the integration phase, fast mode (dB)"),
+    ("int3_y2_path_error_pct", "stage 2's y2 path against its D2 path, integrator3's deck (%)"),
+    ("int3_d1_path_error_pct", "stage 2's D1 path against an eighth of its D2 path, integrator3's deck (%)"),
+    ("y3_peak_22k_m1dbfs_v", "y3 peak at -1 dBFS, slow mode (V, differential)"),
+    ("x2_peak_22k_m1dbfs", "stage 2's input x2 peak at -1 dBFS, slow mode (units of VREF)"),
 ]
 
 

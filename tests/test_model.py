@@ -22,8 +22,10 @@ def ideal_params(**change):
     noiseless = {"white_v2": 0.0, "flicker_k": 0.0, "flicker_alpha": 1.0, "offset_v": 0.0}
     i1 = dict(ideal_block(0.25), cs_f=2e-12, ci_f=8e-12)
     i2 = dict(ideal_block(0.5), b=0.25, cs_f=1e-12, cr_f=0.5e-12, ci_f=2e-12)
-    p = {"temp_c": -273.15, "int1": i1, "int2": i2, "ota1": dict(noiseless), "ota2": dict(noiseless),
-         "comparator": {"offset_v": 0.0}}
+    # stage 2: y3 += 0.25 y2 - v1 / 32 - 0.25 v2 (Cs3 0.5 pF, Cr3a 62.5 fF, Cr3b 0.5 pF, Ci3 2 pF)
+    i3 = dict(ideal_block(0.25), k_v1=1 / 32, k_v2=0.25, cs_f=0.5e-12, cra_f=62.5e-15, crb_f=0.5e-12, ci_f=2e-12)
+    p = {"temp_c": -273.15, "int1": i1, "int2": i2, "int3": i3, "ota1": dict(noiseless), "ota2": dict(noiseless),
+         "ota3": dict(noiseless), "comparator": {"offset_v": 0.0}, "comparator2": {"offset_v": 0.0}}
     p.update(change)
     return p
 
@@ -36,6 +38,166 @@ def test_ideal_loop_matches_the_architecture():
     # and the architecture's peaks at -3 dBFS: 0.77 V on y1, 0.72 V on y2 (both within 15 %)
     assert np.max(np.abs(y1)) == pytest.approx(0.77, rel=0.15)
     assert np.max(np.abs(y2)) == pytest.approx(0.72, rel=0.15)
+
+
+def test_ideal_cascade_matches_the_architecture():
+    # the architecture's ideal loop at -3 dBFS in the 22.05 kHz band: 85.8 dB for stage 1 and 107.7 dB for
+    # the cascade (2^16 points there, 2^17 here: the figures move by about 1 dB with the record), and
+    # peaks of 0.59 on x2 and 0.37 on y3 (this record's x2 reaches 0.64)
+    stage1, _, _ = bench.model_sndr(ideal_params(), bench.FS_SLOW, bench.BAND_SLOW, -3.0, 1)
+    result, run = bench.model_cascade(ideal_params(), bench.FS_SLOW, bench.BAND_SLOW, -3.0, 1)
+    assert stage1.sndr_db == pytest.approx(85.8, abs=1.5)
+    assert result.sndr_db == pytest.approx(107.7, abs=1.5)
+    assert result.sndr_db - stage1.sndr_db > 20
+    assert result.signal_dbfs == pytest.approx(-3.0, abs=0.05)
+    assert np.max(np.abs(run["x2"])) == pytest.approx(0.59, rel=0.15)
+    assert np.max(np.abs(run["y3"])) == pytest.approx(0.37, rel=0.15)
+    # the canceller's words: odd integers from -33 to +33, reaching both ends
+    words = run["Y"]
+    assert np.all(words == np.round(words)) and np.all(words % 2 == 1)
+    assert words.min() == -33 and words.max() == 33
+
+
+def test_cascade_leaves_stage_one_as_it_was():
+    # with noise on, the cascade's stage 1 is simulate()'s run with the same seed, bit for bit
+    p = ideal_params(temp_c=26.85)
+    p["ota1"] = {"white_v2": 1e-8, "flicker_k": 1e-12, "flicker_alpha": 1.0, "offset_v": 1e-3}
+    x = bench.tone(-3.0, bench.FS_SLOW, 4096)
+    v, y1, y2 = loop.simulate(x, bench.FS_SLOW, p, 7)
+    run = loop.simulate_cascade(x, bench.FS_SLOW, p, 7)
+    np.testing.assert_array_equal(run["v1"], v)
+    np.testing.assert_array_equal(run["y1"], y1)
+    np.testing.assert_array_equal(run["y2"], y2)
+
+
+def shifted(a, k):
+    """a delayed by k cycles, zero before the record."""
+    return np.concatenate((np.zeros(k), a[:len(a) - k]))
+
+
+def cancellation_parts(run, x):
+    """z^-3 X and E1, E2 of the ideal loop: e1[n] = v1[n] - 8 y2[n-1], e2[n] = v2[n] - 4 y3[n-1]."""
+    e1 = run["v1"] - 8 * shifted(run["y2"], 1)
+    e2 = run["v2"] - 4 * shifted(run["y3"], 1)
+    return shifted(x, 3), e1, e2
+
+
+def third_difference(a):
+    return a - 3 * shifted(a, 1) + 3 * shifted(a, 2) - shifted(a, 3)
+
+
+def test_canceller_cancels_the_first_stage_error_exactly():
+    # Y = z^-3 X + 8 (1 - z^-1)^3 E2 in the ideal loop, once the start's history has passed (cycle 4 on)
+    x = bench.tone(-3.0, bench.FS_SLOW, 6000)
+    run = loop.simulate_cascade(x, bench.FS_SLOW, ideal_params(), 1)
+    x3, e1, e2 = cancellation_parts(run, x)
+    rest = run["Y"] - x3 - 8 * third_difference(e2)
+    assert np.max(np.abs(rest[4:])) < 1e-12
+    # and a delay one cycle off leaves exactly (1 - z^-1)^3 E1 (v1 not delayed, with z^-2 X) or its delayed
+    # copy (v2 a cycle late): the error that a wrong delay lets through, which the SQNR alone hardly shows
+    early = run["v1"] + 8 * (run["v2"] - 2 * shifted(run["v2"], 1) + shifted(run["v2"], 2))
+    late = shifted(run["v1"], 1) + 8 * (shifted(run["v2"], 1) - 2 * shifted(run["v2"], 2) + shifted(run["v2"], 3))
+    assert np.max(np.abs((early - shifted(x, 2) - 8 * third_difference(e2) - third_difference(e1))[4:])) < 1e-12
+    assert np.max(np.abs((late - x3 - 8 * shifted(third_difference(e2), 1)
+                          - shifted(third_difference(e1), 1))[5:])) < 1e-12
+    assert np.max(np.abs(third_difference(e1)[4:])) > 1
+
+
+def test_stage_two_samples_the_y2_that_comparator_one_strobes():
+    # stage 2's input is x2[n] = (8 y2[n-1] - v1[n]) / 8 = -e1[n] / 8, with y2[n-1] the value that
+    # decided v1[n]; taking y2[n] instead breaks the identity above
+    x = bench.tone(-3.0, bench.FS_SLOW, 3000)
+    run = loop.simulate_cascade(x, bench.FS_SLOW, ideal_params(), 1)
+    _, e1, _ = cancellation_parts(run, x)
+    np.testing.assert_allclose(run["x2"], -e1 / 8, atol=1e-14)
+    assert np.all(run["v1"][1:] == np.where(run["y2"][:-1] > 0, 1.0, -1.0))
+    late = (8 * run["y2"] - run["v1"]) / 8
+    assert np.max(np.abs(late - run["x2"])) > 0.1
+
+
+def test_cascade_low_passes_the_first_stage():
+    x = bench.tone(-3.0, bench.FS_SLOW, bench.N_FFT + bench.N_WARM)
+    run = loop.simulate_cascade(x, bench.FS_SLOW, ideal_params(), 1, cascade=False)
+    np.testing.assert_array_equal(run["Y"][1:], run["v1"][:-1])
+    low, _ = bench.model_cascade(ideal_params(), bench.FS_SLOW, bench.BAND_SLOW, -3.0, 1, cascade=False)
+    stage1, _, _ = bench.model_sndr(ideal_params(), bench.FS_SLOW, bench.BAND_SLOW, -3.0, 1)
+    assert low.sndr_db == pytest.approx(stage1.sndr_db, abs=0.01)
+
+
+def test_stage_two_noise_reaches_y_shaped_twice():
+    # OTA3 white noise of variance s^2 at y3's step, referred to stage 2's input, is e3 / a3 = 4 e3; it
+    # leaves stage 2 as z^-1 E3 / a3 and the canceller multiplies it by 8 (1 - z^-1)^2: in band
+    # 1024 s^2 (2 / fs) int_0^B (2 sin(pi f / fs))^4 df = 1024 s^2 2 (2 pi)^4 (B / fs)^5 / 5. With
+    # s^2 = 1e-2 that is 5.8e-9, so SNR = 10 log10(0.25 / 5.8e-9) = 76.3 dB, far over quantization's
+    p = ideal_params()
+    s2 = 1e-2
+    gain = (0.5e-12 + 62.5e-15 + 0.5e-12) / 2e-12
+    p["ota3"] = {"white_v2": s2 / gain ** 2, "flicker_k": 0.0, "flicker_alpha": 1.0, "offset_v": 0.0}
+    in_band = 1024 * s2 * 2 * (2 * math.pi) ** 4 * (bench.BAND_SLOW / bench.FS_SLOW) ** 5 / 5
+    result, _ = bench.model_cascade(p, bench.FS_SLOW, bench.BAND_SLOW, -3.0, 1)
+    assert result.sndr_db == pytest.approx(10 * math.log10(0.25 / in_band), abs=1.0)
+
+
+def test_d1_path_on_d2_costs_a_few_db_and_shows_in_x2():
+    # Cr3a switched by D2 (the planted fault tests/faults/int3_cr3a_on_d2.patch): k_v1 = 0 and
+    # k_v2 = 0.25 + 1/32. Stage 2 then sees 0.89 y2 in place of y2 - v1 / 8, which leaks e1 at -19 dB,
+    # shaped twice: the ideal cascade loses about 4 dB, far less than the thermal floor hides
+    p = ideal_params()
+    p["int3"] = dict(p["int3"], k_v1=0.0, k_v2=0.25 + 1 / 32)
+    good, _ = bench.model_cascade(ideal_params(), bench.FS_SLOW, bench.BAND_SLOW, -3.0, 1)
+    bad, run = bench.model_cascade(p, bench.FS_SLOW, bench.BAND_SLOW, -3.0, 1)
+    assert 2 < good.sndr_db - bad.sndr_db < 8
+    x = bench.tone(-3.0, bench.FS_SLOW, 3000)
+    run = loop.simulate_cascade(x, bench.FS_SLOW, p, 1)
+    np.testing.assert_allclose(run["x2"][1:], 0.25 / (0.25 + 1 / 32) * run["y2"][:-1], atol=1e-14)
+
+
+def test_stage2_fit_recovers_known_coefficients():
+    # a made-up run of the coefficient deck: y3 steps by k_y2 y2 - k_v1 v1 - k_v2 v2 - leak y3 + c in
+    # each P2, with a 3 mV kick at the end of each P1 that is no change of charge and must not reach the fit
+    from model import blocks
+    k = {"k_y2": 0.2497, "k_v1": 0.0312, "k_v2": 0.2501, "leak": 3e-4, "offset_v": 2e-5}
+    period, t0, vdd = 88.6e-9, 1e-6, 1.8
+    time, y2w, y3w, d1w, d2w, p1a, p2a = [], [], [], [], [], [], []
+    y3 = 0.1
+    for cycle in range(1, 41):
+        start = t0 + (cycle - 1) * period
+        v2 = 1.0 if cycle % 2 else -1.0
+        v1 = 1.0 if (cycle - 1) % 4 < 2 else -1.0
+        y2 = 0.3 if (cycle - 1) % 8 < 4 else -0.3
+        after = y3 + k["k_y2"] * y2 - k["k_v1"] * v1 - k["k_v2"] * v2 - k["leak"] * y3 + k["offset_v"]
+        for share, a1, a2, out in ((0.01, vdd, 0.0, y3), (0.47, vdd, 0.0, y3), (0.475, 0.0, 0.0, y3 + 3e-3),
+                                   (0.49, 0.0, 0.0, y3 + 3e-3), (0.5, 0.0, vdd, y3), (0.7, 0.0, vdd, after),
+                                   (0.97, 0.0, vdd, after), (0.98, 0.0, 0.0, after)):
+            time.append(start + share * period)
+            p1a.append(a1)
+            p2a.append(a2)
+            y3w.append(out)
+            y2w.append(y2)
+            d1w.append(vdd if v1 > 0 else 0.0)
+            d2w.append(vdd if v2 > 0 else 0.0)
+        y3 = after
+    waves = {name: np.array(wave) for name, wave in (("time", time), ("y2", y2w), ("y3", y3w), ("d1", d1w),
+                                                      ("d2", d2w), ("p1a", p1a), ("p2a", p2a))}
+    fit = params.stage2_fit({"t0_s": t0, "tclk_s": period, "nservo": 8}, waves, vdd, blocks.crossings)
+    for name, value in k.items():
+        assert fit[name] == pytest.approx(value, rel=1e-6, abs=1e-12)
+    assert fit["cycles"] == 31 and fit["residual_v"] < 1e-9
+    # D1 held through every fitted cycle: the fit cannot part it from the offset, and says so
+    waves["d1"] = np.full(len(time), vdd)
+    with pytest.raises(params.ParamError, match="independently"):
+        params.stage2_fit({"t0_s": t0, "tclk_s": period, "nservo": 8}, waves, vdd, blocks.crossings)
+
+
+def test_third_integrator_caps_are_read_from_the_schematic():
+    caps = params.third_integrator_caps(open(Path(__file__).resolve().parents[1] / "spice/integrator3.spice").read(),
+                                        2.0, 0.0, np.random.default_rng(0))
+    unit = 2e-15 * 15.6 * 15.6
+    for side in ("p", "n"):
+        assert caps[f"cs_{side}"] == pytest.approx(unit, rel=0.03)
+        assert caps[f"crb_{side}"] == pytest.approx(unit, rel=0.03)
+        assert caps[f"ci_{side}"] == pytest.approx(4 * unit, rel=0.03)
+        assert caps[f"cra_{side}"] == pytest.approx(unit / 8, rel=0.1)
 
 
 def test_kt_over_c_sets_the_floor():

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.sndr import (  # noqa: E402
-    KAISER_BETA, LOBE_BINS, SpectrumError, analyse, main, read_bitstream, write_bitstream)
+    KAISER_BETA, LOBE_BINS, SpectrumError, analyse, main, read_bitstream, read_record, read_words, write_bitstream,
+    write_words)
 
 CASES = ROOT / "tests" / "cases"
 N = 2 ** 16
@@ -237,6 +238,101 @@ def test_garbled_file_fails():
         read_bitstream(CASES / "bitstream_garbled.txt")
     message = str(caught.value)
     assert "line 104" in message and "'1O'" in message and "bitstream_garbled.txt" in message
+
+
+def test_good_word_file_reads_its_known_sndr():
+    # tests/cases/words_good.txt: a -3 dBFS sine on bin 100.37 plus triangular dither two words wide,
+    # rounded to odd words (a step of 2), plus 30 (-1)^n. With that dither the rounding error is white
+    # with variance step^2 / 4 = 1 whatever the sine, so each bin holds 2 / N of it on average; the
+    # tone at fs/2 lies outside the band of fs/4 (bins 0 to 1024). The words are in units of VREF, so
+    # the sine reads -3 dBFS as a bitstream's would. Over 1005 noise bins the estimate's spread is
+    # about 0.14 dB: +-0.5 dB is over three of those, and a factor of 2 in either power (3 dB) fails.
+    words, fs_hz = read_words(CASES / "words_good.txt")
+    assert fs_hz == 11289600 and words.size == 4096
+    assert set(np.unique(words)) <= set(range(-33, 34, 2))
+    assert words.min() == -33 and words.max() == 33
+    result = analyse(words, fs_hz, fs_hz / 4)
+    assert result.k_edge == 1024 and result.signal_bin == 100
+    n = words.size
+    noise = (result.k_edge + 1 - DC_AND_SIGNAL_BINS) * white_noise_per_bin(1.0, n)
+    signal = AMP_3DB ** 2 / 2 + (2 * LOBE_BINS + 1) * white_noise_per_bin(1.0, n)
+    assert result.sndr_db == pytest.approx(10 * np.log10(signal / noise), abs=0.5)
+    assert result.signal_dbfs == pytest.approx(10 * np.log10(signal / 0.5), abs=0.1)
+    assert result.noise_dbfs == pytest.approx(10 * np.log10(noise / 0.5), abs=0.5)
+
+
+def test_truncated_word_file_fails():
+    with pytest.raises(SpectrumError) as caught:
+        read_words(CASES / "words_truncated.txt")
+    message = str(caught.value)
+    assert "truncated" in message and "found 4000 of 4096" in message and "words_truncated.txt" in message
+
+
+def test_garbled_word_file_fails():
+    with pytest.raises(SpectrumError) as caught:
+        read_words(CASES / "words_garbled.txt")
+    message = str(caught.value)
+    assert "line 105" in message and "x'" in message and "words_garbled.txt" in message
+
+
+def test_command_line_reads_a_word_file(capsys):
+    assert main([str(CASES / "words_good.txt"), "--band", str(11289600 / 4)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    words, fs_hz = read_words(CASES / "words_good.txt")
+    assert float(values["sndr_db"]) == pytest.approx(analyse(words, fs_hz, fs_hz / 4).sndr_db, abs=1e-3)
+    bad = subprocess.run([sys.executable, "-m", "model.sndr", "tests/cases/words_truncated.txt", "--band", "22050"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert bad.returncode != 0 and "truncated" in bad.stderr and bad.stdout == ""
+
+
+def test_each_reader_keeps_to_its_format():
+    with pytest.raises(SpectrumError, match="not a bitstream"):
+        read_bitstream(CASES / "words_good.txt")
+    with pytest.raises(SpectrumError, match="not of words"):
+        read_words(CASES / "bitstream_good.txt")
+    bits, _, kind = read_record(CASES / "bitstream_good.txt")
+    assert kind == "bits" and bits.mean() == pytest.approx(0.25)
+
+
+def test_word_round_trip_and_levels(tmp_path):
+    # Y = +-1 (CASCADE low) reads as the bit would; the words keep their values
+    rng = np.random.default_rng(4)
+    words = 2 * rng.integers(-17, 17, 500) + 1
+    path = tmp_path / "words.txt"
+    write_words(path, words, 5644800, comment="round trip")
+    read, fs_hz = read_words(path)
+    np.testing.assert_array_equal(read, words)
+    assert path.read_text().startswith("# round trip\nfs_hz = 5644800\nsamples = 500\nformat = words\ndata\n")
+    bits = np.where(rng.random(300) > 0.5, 1.0, -1.0)
+    write_words(path, bits, 5644800)
+    write_bitstream(tmp_path / "bits.txt", bits, 5644800)
+    np.testing.assert_array_equal(read_words(path)[0], read_bitstream(tmp_path / "bits.txt")[0])
+    for bad in ([1, 2, 3], [35, 1], [1.5, 1]):
+        with pytest.raises(SpectrumError, match="not an odd integer"):
+            write_words(tmp_path / "bad.txt", bad, 5644800)
+
+
+WORDS = "fs_hz = 11289600\nsamples = 4\nformat = words\ndata\n"
+
+
+@pytest.mark.parametrize("text, words", [
+    (WORDS + "1\n-33\n33\n2\n", "line 8: value '2' is not an odd integer"),
+    (WORDS + "1\n-35\n33\n1\n", "line 6: value '-35' is not an odd integer"),
+    (WORDS + "1\n3.0\n33\n1\n", "line 6: value '3.0' is not a whole number"),
+    (WORDS + "1\n- 3\n33\n1\n", "line 6: value '- 3' is not a whole number"),
+    (WORDS + "1\n\n33\n1\n", "line 6: value '' is not a whole number"),
+    (WORDS + "1\n-3\n33\n", "found 3 of 4"),
+    (WORDS + "1\n-3\n33\n1\n5\n", "line 9"),
+    ("fs_hz = 11289600\nsamples = 4\nformat = wordz\ndata\n1\n1\n1\n1\n", "format 'wordz'"),
+    ("fs_hz = 11289600\nformat = words\nsamples = 4\nformat = words\ndata\n1\n1\n1\n1\n",
+     "a second 'format'"),
+])
+def test_malformed_word_file_fails(tmp_path, text, words):
+    path = tmp_path / "words.txt"
+    path.write_text(text)
+    with pytest.raises(SpectrumError, match="words.txt") as caught:
+        read_record(path)
+    assert words in str(caught.value)
 
 
 HEADER = "# bitstream\nfs_hz = 11289600\nsamples = 4\ndata\n"

@@ -1,5 +1,6 @@
-* Analysis of the model's OTA decks (ota1.sp, ota2.sp): the loop benches' circuit, and around the second
-* OTA instance its held outputs and inputs. Every figure is printed as "name = value" for model/blocks.py.
+* Analysis of the model's OTA decks (ota1.sp, ota2.sp, ota3.sp): the loop benches' circuit, and around
+* the second OTA instance its held outputs and inputs. Every figure is printed as "name = value" for
+* model/blocks.py.
 *
 * Printed: the operating point and the OTA's offset; the loop gain at 1 kHz in the integration
 * configuration with the output at 0 and +-0.4 V differential and in the sampling configuration at 0 V
