@@ -241,6 +241,15 @@ def parameters(env, cmp, ota, c1, c2, t_int_fast, period_fast, loss):
     return model
 
 
+def say_spectra(results, infix=""):
+    """Signal level and largest harmonic of each named SNDR result."""
+    for name, result in results:
+        say(f"signal_{infix}{name}_dbfs", result.signal_dbfs)
+        if result.largest_harmonic is not None:
+            say(f"largest_harmonic_{infix}{name}_dbc", result.largest_harmonic.level_dbc)
+            say(f"largest_harmonic_{infix}{name}_order", result.largest_harmonic.order)
+
+
 def say_block(tag, b):
     """An integrator's loop parameters."""
     say(f"{tag}_a", b["a"])
@@ -310,11 +319,7 @@ def cascade_figures(env, cmp, ota1, model, chopped):
     say("dr_cascade_22k_db", dr)
     say("dr_cascade_line_slope", dr_slope)
     say("sndr_cascade_low_22k_db", off.sndr_db)
-    for name, result in (("22k", slow), ("44k", fast)):
-        say(f"signal_cascade_{name}_dbfs", result.signal_dbfs)
-        if result.largest_harmonic is not None:
-            say(f"largest_harmonic_cascade_{name}_dbc", result.largest_harmonic.level_dbc)
-            say(f"largest_harmonic_cascade_{name}_order", result.largest_harmonic.order)
+    say_spectra((("22k", slow), ("44k", fast)), "cascade_")
     # y3 in volts (differential), x2 in units of VREF, as stage 2's input
     for name, run in (("22k_m3dbfs", run_slow), ("44k_m3dbfs", run_fast), ("22k_m1dbfs", run_1db)):
         say(f"y3_peak_{name}_v", float(np.max(np.abs(run["y3"]))))
@@ -378,11 +383,7 @@ def main():
         say("dr_line_slope", dr_slope)
         say("sndr_22k_unchopped_db", no_chop.sndr_db)
         say("sndr_22k_comparator_10mv_db", at_10mv.sndr_db)
-        for name, result in (("22k", slow), ("44k", fast)):
-            say(f"signal_{name}_dbfs", result.signal_dbfs)
-            if result.largest_harmonic is not None:
-                say(f"largest_harmonic_{name}_dbc", result.largest_harmonic.level_dbc)
-                say(f"largest_harmonic_{name}_order", result.largest_harmonic.order)
+        say_spectra((("22k", slow), ("44k", fast)))
         say("y1_peak_22k_v", float(np.max(np.abs(y1s))))
         say("y2_peak_22k_v", float(np.max(np.abs(y2s))))
         say("y1_peak_44k_v", float(np.max(np.abs(y1f))))
