@@ -212,6 +212,15 @@ Stage 2's coefficients read while P2 had begun
    reads y1; the residue fell to 3.6 uV and the coefficients to 0.249657, 0.031336 and 0.249690 at tt
    (fast mode, ideal 0.25, 0.03125, 0.25).
 
+The coefficient deck's warm-up servo stalled the solver at ss_hot
+   Symptom: the model bench's integrator3 deck took 557 s at ss_hot against 62 s at tt: 20 Newton
+   iterations a time point and a fifth of its points rejected (``rusage``, 50 cycles). Cause: the
+   servo that centres y3 during the warm-up was a behavioural source clipped with max and min, whose
+   slope jumps at the clip; at ss_hot it sat at the clip. A 20-cycle run without the servo was as slow
+   (y3 drifting to OTA3's swing), one with a tanh limit took 19 s. Fix: the servo limits with tanh at
+   the same gain and span: 65 s at ss_hot and 63 s at tt (``signoff sim`` of ``model``), the
+   coefficients within 3 ppm of the clipped servo's and every row's figure within 0.02 dB.
+
 A planted fault on the D1 path that the cascade's rows cannot see
    Symptom: Cr3a switched by D2 in place of D1, as a planted fault, moved the model's cascade at tt
    only from 90.78 to 90.53 dB (slow mode) and 89.70 dB (fast mode), and its dynamic range not at all,

@@ -258,7 +258,9 @@ the run that made them in the README's results table.
      - serious
      - Time the ff_cold bitstream run in both modes and the ff_cold replay with stage 2 before it enters
        the CI runs, each against 20 minutes, after an admitted solver setting.
-     - Stage 2 is not built (``cascade_mode`` in ``signoff/pending``). Open.
+     - The three ff_cold runs with stage 2 in the netlist took 2,856, 3,258 and 3,024 s on the shared
+       machine (README, "Bench times"), over 20 minutes, so stage 2 is not in the CI runs
+       (``cascade_mode``). Open.
    * - R5-2
      - CI's CPU time would pass what a 2-core machine finishes in 120 minutes once stage 2 is in.
      - serious

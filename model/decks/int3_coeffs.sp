@@ -49,7 +49,8 @@ vpat pat 0 pulse('-y2amp' 'y2amp' 't0 - 0.25 * tclk' 1n 1n '4 * tclk - 1n' '8 * 
 * warm-up servo until the middle of P2 of cycle nservo: it brings the pattern's orbit of y3 to about
 * +-0.25 V around zero, whatever the supply's ramp left on Ci3
 vservo servo 0 pwl(0 1 't0 + (nservo - 0.25) * tclk' 1 't0 + (nservo - 0.25) * tclk + 1n' 0)
-by2 y2d 0 v = 'v(pat) + v(servo) * max(-0.5, min(0.5, -2 * (v(y3p) - v(y3n) + 0.12)))'
+* smooth limit: a clipped servo stalled the solver at ss_hot (about 20 iterations a time point)
+by2 y2d 0 v = 'v(pat) + v(servo) * 0.5 * tanh(-4 * (v(y3p) - v(y3n) + 0.12))'
 by2p y2ps 0 v = '0.9 + 0.5 * v(y2d)'
 by2n y2ns 0 v = '0.9 - 0.5 * v(y2d)'
 ry2p y2ps y2p 200

@@ -230,6 +230,47 @@ found no window error and no bit other than the loop's decision. The 8,192-cycle
 rerun in the 2-1 cascade mode once its canceller exists, so that one run gives both outputs; until then
 it stands in `signoff/pending` (`dout_capture`).
 
+### The 2-1 cascade mode, first cut (blocks and model)
+
+The architecture's "2-1 cascade mode" adds a first-order second stage on the first stage's
+quantization error and a canceller `dnc` that combines the two decisions,
+Y[n] = v1[n-1] + 8 (v2[n] - 2 v2[n-1] + v2[n-2]), an odd word from -33 to +33. In this version stage 2
+exists as blocks and in the model; it is not yet in the modulator's top level, so every
+whole-modulator run is still the second-order loop, and the CASCADE pin, DOUT2 and `dnc` are not
+built (`cascade_mode` in `signoff/pending`).
+
+```
+ y2 (held in P1) -> [integrator3: Cs3 0.5p from y2, Cr3a 62 fF by D1, Cr3b 0.5p by D2, Ci3 2p, OTA3, CMFB3] -y3-> [comparator 2] -> D2
+ CASCADE, P1..P2AB, bias lines -> [cascade_enable] -> stage 2's phases and bias (held off with CASCADE low), EN, ENB, DOUT2
+```
+
+- `ota3` and `cmfb3` (xschem): OTA2 and its CMFB with every width halved. OTA3's tail gives 27 to 28.5
+  uA in the slow mode and 50 to 53 uA in the fast mode against 25 and 50 uA (design notes).
+- `integrator3` (`spice/integrator3.spice`): Cs3, Cr3b and Ci3 are one, one and four units of the
+  0.5 pF MIM (CR-4), Cr3a one small MIM of its own; with ENB high its outputs, summing nodes and
+  CMFB node are held at VSS.
+- `cascade_enable` (xschem): passes the phase family and the bias lines to stage 2 with CASCADE high,
+  within 27 to 47 ps of each other and 3.6 to 14.5 ps of non-overlap lost (tt, ss_hot, ff_cold),
+  and holds them off with CASCADE low, drawing 4 to 14 nA; DOUT2 is comparator 2's output gated by
+  CASCADE. Its bench runs outside CI: `signoff sim benches/cascade_enable.toml cascade_enable
+  --corner tt` (schematic).
+- `ota3_loop`: rows `ota3_pm_integration`, `ota3_pm_sampling` (at least 55 deg) and `ota3_cm_pm` (at
+  least 45 deg) at every corner in both modes (schematic).
+- The model's stage 2 (`model/loop.py`) takes OTA3's gain, speed, slew, noise and swing from its own
+  deck (`model/decks/ota3.sp`) and stage 2's three coefficients from a transient deck of `integrator3`
+  itself driven with known y2, D1 and D2 (`model/decks/int3_coeffs.sp`): at tt 0.249654 on y2,
+  0.031223 on D1 and 0.249688 on D2 (ideal 0.25, 0.03125, 0.25), so the y2 path lies -0.014 % and the
+  D1 path +0.04 % from the canceller's ratios. Rows at every corner: `sndr_cascade_22k`,
+  `sndr_cascade_44k` (at least 88 dB) and `dr_cascade_22k` (at least 91 dB). At tt (`signoff sim` of
+  `model` on 44e5250): 90.79 dB, 89.95 dB and 93.27 dB, against 83.61, 83.99 and 89.46 dB for the
+  second-order bitstream; with CASCADE low Y gives 83.61 dB, the bitstream's figure. y3 peaks at 0.37 V
+  at -3 dBFS and 0.47 V at -1 dBFS, x2 at 0.58 and 1.00 (units of VREF). With the noise off the ideal
+  cascade reaches 107.2 dB at -3 dBFS and the second-order loop 85.0 dB (the model with ideal
+  parameters, a test in `tests/test_model.py`; the architecture gives 107.7 and 85.8 dB).
+- The SNDR code reads Y words as well as a bitstream (`format = words`).
+
+The ff_cold runs with stage 2 in the netlist, timed outside CI (R5-1, CR-2), are under "Bench times".
+
 ### Corner crossings
 
 `make -j8 crossings` runs each block's shortest bench and the bitstream bench once at the two
@@ -255,8 +296,8 @@ R5-2 and R5-3 are built; R5-1, R5-4 and R5-5 belong to the cascade and its cance
 
 ### Planted faults
 
-Each is a patch in `tests/faults/` that signoff applies to a copy of the project; all four were
-caught in the run above, each aimed at the shortest bench that a row on it allows.
+Each is a patch in `tests/faults/` that signoff applies to a copy of the project, each aimed at the
+shortest bench that a row on it allows; the first four were caught in the run above.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
@@ -264,9 +305,11 @@ caught in the run above, each aimed at the shortest bench that a row on it allow
 | `array_map_typo`: one Ci1+ unit of the array map typed as Ci1- | integrator1 | LVS |
 | `int1_decision_swapped`: the first integrator's D and DB pins taken in swapped order, so its references feed back the opposite of the decision | modulator | row sndr_44k, through the model's 40-cycle whole-modulator run: a fitted chopper-swap loss of 10.9 % and 9.9 dB at tt (a `signoff sim` of the patched copy) |
 | `bias_tail_diode_whole_tail`: the bias block's tail diode drawn as the whole of OTA1's tail (W 40, ten fingers' width) instead of one finger, so every OTA tail mirrors a tenth of its current | modulator | row sndr_22k, through the model's own OTA decks: 51.4 to 63.8 dB at the corners |
+| `int3_cs3_sides_crossed`: Cs3 samples y2 with its sides crossed, so stage 2 integrates -0.25 y2 and the canceller no longer cancels the first stage's error | modulator | row sndr_cascade_22k, through integrator3's coefficient deck in the model bench: 79.0 dB at tt (a `signoff sim` of the patched copy) |
 
-The last one reruns only the `model` bench at four corners: its block decks and its 40-cycle run, not
-the replay.
+The last three rerun only the `model` bench at four corners: its block decks and its 40-cycle run, not
+the replay. A fault on stage 2's D1 path (Cr3a switched by D2) was tried first and moved the cascade's
+SNDR by only 0.25 dB (design notes).
 
 ### Bench times
 
@@ -305,6 +348,17 @@ second trial, of ngspice's truncation factor (trtol 14 to 40 at the adopted sett
 admitted nothing: those runs took 0.56 to 0.81 of the adopted setting's analysis time at tt, but
 their start-up took another path and their decisions parted from the reference's within the first ten
 cycles.
+
+Stage 2 in the netlist (R5-1, CR-2): before stage 2 enters the CI runs, the ff_cold runs were timed
+with it, from a working copy of 44e5250 whose top level adds `cascade_enable` (its first sizing),
+`integrator3` and comparator 2, with CASCADE low in the slow mode and high in the fast mode and a
+second kit flip-flop on DOUT2 (`signoff sim` of `bitstream` and `replay` at ff_cold, started
+together, with four to seven other runs on the 8 cores): the slow-mode bitstream run 2,856 s, the
+fast-mode run 3,258 s and the replay 3,024 s, against 2,452, 2,360 and 2,338 s without stage 2 in the
+CI run of 5a3354b. Every row those runs give was met (mean 0.3047 and 0.2969, `dout_errors` and
+`chopper_phase_errors` 0, `model_agreement` 1.26 %). Each is far over the 20 minutes that a
+whole-modulator run may take in CI, and over signoff's 30 minutes, so stage 2 stays out of the
+modulator's top level in this version.
 
 ## Set-up and test
 
@@ -367,15 +421,15 @@ prints after the runs.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: `clock_gen`, `chop_retime` (the input chopper's clocks), `tgate`, `chopper`, `bias`, `ota1`, `ota2`, `cmfb`, `reference_switches`, `comparator` |
-| `spice/` | `int1_network` (the first integrator around OTA1, one drawn cell), and `integrator1`, `integrator2` and `modulator`: netlists of instances with estimated wire loads between cells |
+| `xschem/` | leaf cells: `clock_gen`, `chop_retime` (the input chopper's clocks), `tgate`, `chopper`, `bias`, `ota1`, `ota2`, `ota3`, `cmfb`, `cmfb3`, `reference_switches`, `comparator`, `cascade_enable` (stage 2's gate) |
+| `spice/` | `int1_network` (the first integrator around OTA1, one drawn cell), and `integrator1`, `integrator2`, `integrator3` (stage 2 of the cascade) and `modulator`: netlists of instances with estimated wire loads between cells |
 | `layout/` | Magic Tcl scripts that draw `ota1` and `int1_network` |
-| `benches/` | ngspice decks of the sign-off benches, the whole-modulator solver setting (`modulator_solver.inc`), the bitstream measurement, the corner-crossing configuration, the transistor spectrum (`spectrum.sp`, `spectrum.toml`), DOUT's 80-cycle capture run (`dout_capture.sp`, `dout_capture.toml`) and the solver trial (`solver_trial.sp`, `solver_trial.toml`) |
+| `benches/` | ngspice decks of the sign-off benches, the whole-modulator solver setting (`modulator_solver.inc`), the bitstream measurement, the corner-crossing configuration, the transistor spectrum (`spectrum.sp`, `spectrum.toml`), DOUT's 80-cycle capture run (`dout_capture.sp`, `dout_capture.toml`), the solver trial (`solver_trial.sp`, `solver_trial.toml`) and the CASCADE gate's bench (`cascade_enable.sp`, `cascade_enable.toml`) |
 | `model/` | the Python model: the loop's equations (`loop.py`), parameter fits (`params.py`), its block decks (`decks/`, run by `blocks.py`), the `model` and `replay` command benches (`bench.py`, `replay.py`) and the SNDR code (`sndr.py`) |
 | `signoff/` | the locked limits, the modulator's configuration (kind models), the drawn cells' configuration `integrator1` (kind analog) and the list of open items |
 | `doc/` | design review table, design notes, corner crossings, plots and their scripts |
 | `scripts/` | the netlist wrapper, the crossings table writer, the transistor spectrum's report, the solver trial's comparison and the datasheet's tables |
-| `tests/` | tests of the model, the SNDR code, the bitstream measurement and the solver trial's comparison; `tests/cases/` holds the bitstream files that the SNDR tests read (with their generator); `tests/faults/` holds the planted faults |
+| `tests/` | tests of the model, the SNDR code, the bitstream measurement and the solver trial's comparison; `tests/cases/` holds the bitstream and word files that the SNDR tests read (with their generators); `tests/faults/` holds the planted faults |
 
 ## Ports of `modulator`
 
