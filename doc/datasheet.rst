@@ -62,9 +62,13 @@ from .noise with the clocks held, and says so.
 The main figures come from ``signoff run`` on ``signoff/modulator.toml`` and
 ``signoff/integrator1.toml`` in the clean-clone CI run (``bash .ci/run`` with an empty HOME) of commit
 5a3354b on 2026-12-23; the model's figures at ss_hot, which that run did not give (README), from
-``signoff sim`` of ``model`` and ``replay`` at ss_hot on commit 777dee0. The tables of every row and of
-the model's parameters further down were written by ``scripts/datasheet_tables.py`` from the CI run of
-commit 665c24d and are not yet renewed.
+``signoff sim`` of ``model`` and ``replay`` at ss_hot on commit 777dee0. The tables of every row, of
+the model's parameters and of DOUT's timing further down were written by
+``scripts/datasheet_tables.py`` from the clean-clone CI run of commit c55a6e2 on 2026-12-24, in which
+both configurations ended in SIGNOFF PASS. They also hold the first rows of the 2-1 cascade mode,
+whose stage 2 is so far built as blocks and in the model only, not in the top level: OTA3's loop
+(schematic) and the SNDR and dynamic range of the canceller's word Y (model), at least 89.3 dB at
+-3 dBFS in either band and a dynamic range of 92.8 dB at the worst corner (ss_hot).
 
 Main figures
 ------------
@@ -101,8 +105,9 @@ The table at the end of the next section gives, for each bitstream run (300 cycl
 earliest and latest change after CLK's rise (50 % crossings), the setup margin (DOUT's latest change to
 the falling edge) and the hold margin (the falling edge to DOUT's next change), and ``dout_errors``,
 the cycles in which DOUT left its decision's level (over 90 % or under 10 % of VDD) within 2 ns of
-CLK's fall. In the CI run DOUT changed 2.9 to 6.1 ns after CLK's rise in every fast-mode run, which
-leaves at least 38.1 ns of setup and 47.2 ns of hold, and dout_errors was 0 in all eight runs. The load's own output is printed as ``load_q_errors`` and is no
+CLK's fall. In the CI run of c55a6e2 DOUT changed 2.9 to 6.2 ns after CLK's rise in every fast-mode
+run, which leaves at least 38.1 ns of setup and 47.2 ns of hold, and dout_errors was 0 in all eight
+runs. The load's own output is printed as ``load_q_errors`` and is no
 figure of the IP: the solver's step control does not watch its few-fC internal nodes (design notes,
 "DOUT's load is not a figure of the IP").
 

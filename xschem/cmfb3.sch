@@ -21,7 +21,7 @@ C {devices/opin.sym} -520 -300 0 0 {name=p11 lab=VCMC}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -600 0 0 {name=CSP model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l1 lab=OUTP}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l2 lab=VCMC}
-T {sense 0.2 pF: half of cmfb's, area and perimeter} 40 -610 0 0 0.2 0.2 {}
+T {sense 0.2 pF: half of cmfb's, with the kit's 0.15 um edge term} 40 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -600 0 0 {name=CSN model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -630 0 1 {name=l3 lab=OUTN}
 C {devices/lab_pin.sym} 300 -570 0 1 {name=l4 lab=VCMC}

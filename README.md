@@ -23,28 +23,25 @@ VREF = VREFP - VREFN = 1 V; full scale is 2 V peak-to-peak differential.
 
 ## Results
 
-All figures below come from one run: `signoff run` on `signoff/integrator1.toml` and
-`signoff/modulator.toml` in the CI run (`bash .ci/run` on a clean clone with an empty HOME, a copy of
-the shared documents beside it) of commit 5a3354b on 2026-12-23, unless a line names another run.
-Corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
-85 C) and ff_cold (1.89 V, -40 C). Where a row holds in both modes, a cell gives the slow mode
-(5.6448 MHz) then the fast mode (11.2896 MHz). `doc/datasheet.rst` holds the same figures for a user
-of the IP, with every row, the model's parameters and DOUT's timing at every corner.
+The last clean-clone CI run (`bash .ci/run` with an empty HOME, a copy of the shared documents
+beside the clone) is that of commit c55a6e2 on 2026-12-24: `integrator1` and `modulator` both ended
+in **SIGNOFF PASS**, every row met at every corner, all four planted faults of the modulator caught,
+exit status 0. `doc/datasheet_tables.rst` is generated from that run and holds every row at every
+corner. The tables below were written from the earlier CI run of commit 5a3354b on 2026-12-23 and
+name it unless a line names another run; between the two the stage-1 circuit did not change, the
+slow-mode step limit went from 16 to 8 ns (commit 96ba872), the stage-2 blocks and rows came in, and
+the c55a6e2 run's stage-1 figures lie within a few tenths of a dB or a few digits of the last place of
+those below (the bitstream means take the same two values, 0.2969 and 0.3047, in other cells). Corners are those of
+the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold
+(1.89 V, -40 C). Where a row holds in both modes, a cell gives the slow mode (5.6448 MHz) then the
+fast mode (11.2896 MHz). `doc/datasheet.rst` holds the figures for a user of the IP.
 
-In that run `integrator1` ended in SIGNOFF PASS and `modulator` in SIGNOFF FAIL. Every row that gave
-a value was met at every corner, `dout_errors` and `chopper_phase_errors` too. At ss_hot the `model`
-and `replay` benches stopped with no figure: their new count of the choppers' phases read an
-integration phase during the supply's ramp, where CHI sits between the levels, and refused it. So
-the model's rows had no value at ss_hot, and the planted fault on `sndr_22k` could not be counted.
-Commit 777dee0 counts only the phases after the first clock edge; `signoff sim` of `model` and
-`replay` at ss_hot on it gave the ss_hot cells marked (*) below, and the same count on the CI run's
-own ff_cold replay waveforms gives 0 where the CI run printed 1 (the ramp's phase). Commit 96ba872
-then set the slow mode's step limit to 8 ns, as in the fast mode (design notes); the slow-mode
-bitstream figures below ran at 16 ns. `signoff sim` of the four slow-mode bitstream runs at 8 ns on
-96ba872, four at a time, gave a mean of 0.2969 at every corner, `dout_errors`, `load_q_errors` and
-`chopper_phase_errors` 0, DOUT's changes 2.9 to 6.7 ns after CLK's rise, in 1,028 to 1,135 s, and
-1,678 s at ff_cold (1,525 to 2,452 s at 16 ns in the CI run, every core busy). Neither change went
-through a whole CI run in this version.
+In the run of 5a3354b `modulator` ended in SIGNOFF FAIL only because at ss_hot the `model` and
+`replay` benches stopped: their count of the choppers' phases read an integration phase during the
+supply's ramp. Commit 777dee0 counts only the phases after the first clock edge; the ss_hot cells
+marked (*) below come from `signoff sim` of `model` and `replay` at ss_hot on it, and the run of
+c55a6e2 gave them again (ss_hot: `model_agreement` 0.515 %, `chop_swap_loss` -0.0048 %,
+`sndr_22k` 84.78 dB).
 
 The first integrator is drawn: `layout/ota1.tcl` and `layout/int1_network.tcl` draw its two cells,
 and every whole-modulator, settling and OTA1 loop run simulates their C-only extractions, with the
@@ -269,6 +266,17 @@ built (`cascade_mode` in `signoff/pending`).
   parameters, a test in `tests/test_model.py`; the architecture gives 107.7 and 85.8 dB).
 - The SNDR code reads Y words as well as a bitstream (`format = words`).
 
+From the CI run of c55a6e2 (rows of stage 2; slow / fast mode where a row holds in both):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | From |
+|---|---|---|---|---|---|---|
+| ota3_pm_integration (deg) | at least 55 | 88.0 / 89.0 | 89.8 / 91.9 | 89.3 / 90.9 | 87.0 / 87.7 | schematic |
+| ota3_pm_sampling (deg) | at least 55 | 77.9 / 77.5 | 78.5 / 77.8 | 78.6 / 78.5 | 76.9 / 76.3 | schematic |
+| ota3_cm_pm (deg) | at least 45 | 90.1 / 90.0 | 90.3 / 90.2 | 90.1 / 90.1 | 90.2 / 90.0 | schematic |
+| sndr_cascade_22k: Y, -3 dBFS, 22.05 kHz band (dB) | at least 88 | 90.79 | 92.29 | 89.99 | 91.71 | model |
+| sndr_cascade_44k: Y, -3 dBFS, 44.1 kHz band (dB) | at least 88 | 89.96 | 91.07 | 89.26 | 90.90 | model |
+| dr_cascade_22k (dB) | at least 91 | 93.27 | 94.69 | 92.80 | 94.34 | model |
+
 The ff_cold runs with stage 2 in the netlist, timed outside CI (R5-1, CR-2), are under "Bench times".
 
 ### Corner crossings
@@ -313,32 +321,33 @@ SNDR by only 0.25 dB (design notes).
 
 ### Bench times
 
-The CI run of 5a3354b took 102 min 21 s for the whole of `.ci/run` on 8 cores and 519 CPU minutes,
-against the aim of 35 minutes and 180 CPU minutes (listed in `signoff/pending` as `ci_time`): the
-modulator's spec check 77 minutes (4,590 s) and its planted faults 25 minutes (1,473 s). This machine's
-cores are slower than those of the CI run of 665c24d (50 min 27 s, 219 CPU minutes): the same tt
-replay, with the same solver, took 1,403 s here against 411 to 466 s there, and a plain Python loop
-runs about three times slower than on a current desktop core. For the last 45 minutes of the run,
-`make crossings` and two `signoff sim` runs shared the machine. Times a run, on one core each with
-every core busy (from each run folder's files):
+The CI run of c55a6e2 took 81 min 59 s for the whole of `.ci/run` on 8 cores and 530 CPU minutes
+(527.5 user, 2.5 system), with nothing else on the machine, against the aim of 35 minutes and 180
+CPU minutes (listed in `signoff/pending` as `ci_time`): the modulator's spec check 64 minutes
+(3,842 s) and its four planted faults 16 minutes (983 s; the three on the model rerun the `model`
+bench at four corners each). The run of 5a3354b took 102 min 21 s and 519 CPU minutes, with other
+runs on the machine for its last 45 minutes. This machine's cores are slower than those of the CI run
+of 665c24d (50 min 27 s, 219 CPU minutes): the same tt replay, with the same solver, took 1,403 s here
+against 411 to 466 s there. Three attempts at the time are recorded: the solver trial (KLU, 3 fC,
+8 ns: 0.83 to 0.92 of the stock time), the model's faults moved to the short `model` bench and the
+offset ramps halved, and the trial of the truncation factor (not admitted, design notes). Times a run
+in the run of c55a6e2, on one core each with every core busy (from each run folder's files):
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| bitstream | 8 | 1,413 to 1,670 s, and 2,360 and 2,452 s at ff_cold (fast, slow) |
-| replay | 4 corners | 1,314 to 1,359 s of replay, 2,338 s at ff_cold |
-| model | 4 corners | 361 to 433 s, 619 s at ff_cold (its 40-cycle run 200 to 395 s) |
-| settling | 4 | 242 to 368 s |
-| power | 2 | 504 and 646 s |
-| comparator_offset | 30 mismatch samples | about 53 s |
-| ota1_loop, ota2_loop | 8 each | 9 to 40 s |
+| bitstream | 8 | 1,425 to 1,676 s, and 2,318 and 2,329 s at ff_cold (slow, fast) |
+| replay | 4 corners | 1,147 to 1,236 s, 1,667 s at ff_cold (bench, with its OTA1 deck) |
+| model | 4 corners | 384 to 430 s, 615 s at ff_cold (its 40-cycle run 151 to 253 s) |
+| settling | 4 | 190 to 343 s |
+| power | 2 | 487 and 501 s |
+| comparator_offset | 30 mismatch samples | about 50 s |
+| ota1_loop, ota2_loop, ota3_loop | 8 each | 9 to 40 s |
 
 The critical path: signoff submits the runs in the order of the rows, the locked rows first, so the
-eight bitstream runs take the eight cores first and the replays start only when they end, 33 to 37
-minutes in; the ff_cold replay (39 minutes) ends the spec check at 77 minutes. The faults then ran on
-their own, and `int1_decision_swapped`, then aimed at one tt bitstream run, set their 25 minutes.
-Since commit 777dee0 it is aimed at `sndr_44k` through the model's 40-cycle run, so both faults on the
-model rerun only the short `model` bench. Every whole-modulator run is over DR-8's 10 minutes on this
-machine (`bitstream_run_time`, `replay_run_time`), and they run with a limit of 60 minutes.
+eight bitstream runs take the eight cores first and the replays start only when they end; the ff_cold
+replay (1,667 s) ends the spec check at 64 minutes. The faults then run on their own. Every
+whole-modulator run is over DR-8's 10 minutes on this machine (`bitstream_run_time`,
+`replay_run_time`), and they run with a limit of 60 minutes.
 
 The solver trial (R5-3, design notes) admitted KLU with a 3 fC charge floor and an 8 ns step limit,
 at 0.83 and 0.92 of the stock run's time at tt in two batches: its gain is small, because the charge
@@ -391,14 +400,16 @@ with known answers, the SNDR code (a tone in white noise of known power, a windo
 edge off by one bin, two unequal tones in both orders, a truncated and a garbled bitstream file, which
 must fail with a clear error), the sampling-phase loss fit (a known loss, a kick after P1A's fall that
 it must not see, a loss the equation does not hold), the chopper phase count, and the bitstream
-measurement (on made-up waveforms: DOUT reaching its level 2.5 ns and 1.5 ns before CLK's fall, a
-0.2 ns glitch inside and 3 ns outside the window, the load's wrong Q, the choppers' disagreements,
-DOUT's timing, and undecided levels, a garbled clock, a short or garbled file and a missing column,
-which must fail) and the solver trial's comparison (its window, a planted decision mismatch, a distance
-at the bound, a missing file); 113 pass. One case is a listed miss, marked as an
-expected failure so that it does not fail CI: `test_ideal_second_order_loop_is_plausible[0.125]` feeds
-the SNDR code a loop with y2 += 0.5 y1 - 0.125 v, whose poles sit on the unit circle, so its 42 dB lies
-outside the test's 75 to 100 dB; the same test with the design's 0.25 passes.
+measurement (on made-up waveforms: DOUT reaching its level 2.5 ns and 1.5 ns before CLK's fall, a 0.2
+ns glitch inside and 3 ns outside the window, the load's wrong Q, the choppers' disagreements, DOUT's
+timing, and undecided levels, a garbled clock, a short or garbled file and a missing column, which must
+fail) and the solver trial's comparison (its window, a planted decision mismatch, a distance at the
+bound, a missing file), the cascade's model (the canceller's identity, a delay one cycle off, the ideal
+loop's SQNR) and the word files (a known SNDR, a truncated and a garbled file, which must fail); 137
+pass. One case is a listed miss, marked as an expected failure so that it does not fail CI:
+`test_ideal_second_order_loop_is_plausible[0.125]` feeds the SNDR code a loop with y2 += 0.5 y1 - 0.125
+v, whose poles sit on the unit circle, so its 42 dB lies outside the test's 75 to 100 dB; the same test
+with the design's 0.25 passes.
 
 The project needs these tools:
 
