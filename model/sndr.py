@@ -220,6 +220,18 @@ def read_words(path):
     return words, fs_hz
 
 
+def _write_record(path, data, fs_hz, comment, format_lines):
+    """Write a record file: the comment, fs_hz, samples, any format line, data, then the values' lines."""
+    fs_hz = float(fs_hz)
+    if not math.isfinite(fs_hz) or fs_hz <= 0:
+        raise SpectrumError(f"{path}: fs_hz = {fs_hz} is not a positive number")
+    fs_text = str(int(fs_hz)) if fs_hz.is_integer() else repr(fs_hz)
+    header = [f"# {line}".rstrip() for line in comment.splitlines()]
+    header += [f"fs_hz = {fs_text}", f"samples = {len(data)}"] + format_lines + ["data"]
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(header + data) + "\n")
+
+
 def write_bitstream(path, bits, fs_hz, comment=""):
     """Write bits (all +-1 or all 0/1; 1 and +1 are DOUT high) as a bitstream file read_bitstream reads back."""
     values = np.asarray(bits, dtype=float)
@@ -228,15 +240,7 @@ def write_bitstream(path, bits, fs_hz, comment=""):
     levels = set(np.unique(values).tolist())
     if not (levels <= {-1.0, 1.0} or levels <= {0.0, 1.0}):
         raise SpectrumError(f"{path}: the bits hold {sorted(levels)[:4]}, neither all +-1 nor all 0/1")
-    fs_hz = float(fs_hz)
-    if not math.isfinite(fs_hz) or fs_hz <= 0:
-        raise SpectrumError(f"{path}: fs_hz = {fs_hz} is not a positive number")
-    fs_text = str(int(fs_hz)) if fs_hz.is_integer() else repr(fs_hz)
-    header = [f"# {line}".rstrip() for line in comment.splitlines()]
-    header += [f"fs_hz = {fs_text}", f"samples = {values.size}", "data"]
-    data = np.where(values > 0, "1", "0")
-    with open(path, "w", encoding="utf-8") as handle:
-        handle.write("\n".join(header + data.tolist()) + "\n")
+    _write_record(path, np.where(values > 0, "1", "0").tolist(), fs_hz, comment, [])
 
 
 def write_words(path, words, fs_hz, comment=""):
@@ -250,15 +254,7 @@ def write_words(path, words, fs_hz, comment=""):
         index = int(np.argmax(bad))
         raise SpectrumError(f"{path}: word {index} is {values[index]}, not an odd integer from -{WORD_LIMIT} to "
                             f"+{WORD_LIMIT}")
-    fs_hz = float(fs_hz)
-    if not math.isfinite(fs_hz) or fs_hz <= 0:
-        raise SpectrumError(f"{path}: fs_hz = {fs_hz} is not a positive number")
-    fs_text = str(int(fs_hz)) if fs_hz.is_integer() else repr(fs_hz)
-    header = [f"# {line}".rstrip() for line in comment.splitlines()]
-    header += [f"fs_hz = {fs_text}", f"samples = {values.size}", "format = words", "data"]
-    data = [str(int(value)) for value in whole]
-    with open(path, "w", encoding="utf-8") as handle:
-        handle.write("\n".join(header + data) + "\n")
+    _write_record(path, [str(int(value)) for value in whole], fs_hz, comment, ["format = words"])
 
 
 def analyse(x, fs_hz, band_hz):
