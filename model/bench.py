@@ -280,6 +280,7 @@ def cascade_figures(env, cmp, ota1, model, chopped):
     ota3, coeffs = stage2_figures(env)
     c3 = stage2_capacitors(ota1)
     stage2_parameters(model, cmp, ota3, c3, coeffs)
+    # the fitted parameters of both stages, for the datasheet's plots (doc/plot_model.py)
     with open(os.path.join(env["folder"], "model_params.json"), "w") as handle:
         json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "chopped": chopped, "modes": model,
                    "int3_fit": coeffs}, handle, indent=1)
@@ -351,11 +352,6 @@ def main():
 
     c1, c2 = capacitors(env, ota[("ota1", 1)])
     model = parameters(env, cmp, ota, c1, c2, t_int_fast, period_fast, loss)
-
-    # the fitted parameters, for the datasheet's plots (doc/plot_model.py)
-    with open(os.path.join(env["folder"], "model_params.json"), "w") as handle:
-        json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "chopped": chopped, "modes": model}, handle,
-                  indent=1)
 
     say_loss(loss)
     say("chop_run_wall_s", run_seconds)
