@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-DRAWN := ota1 int1_network
+DRAWN := ota1 int1_network int3_caps
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: netlists layout sim check test clean crossings spectrum dout-capture solver-trial
@@ -21,12 +21,20 @@ build/netlists/int1_network_lvs.spice: spice/int1_network.spice build/netlists/t
 	cat $^ > $@
 
 # each drawn cell: its Magic Tcl script, run from the project's root, writes build/layout/CELL.gds
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/ota1_merged.spice
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout script $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# OTA1's extraction for simulation: Magic's devices and wiring capacitance, each transistor's fingers merged
+# into one device and its shorted dummies dropped, as LVS sees them (design notes)
+build/layout/%_merged.spice: build/layout/%.gds build/netlists/%.spice scripts/extract_cell.tcl scripts/merge_fingers.py
+	@rm -rf build/layout/ext_$* && mkdir -p build/layout/ext_$*
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) scripts/extract_cell.tcl < /dev/null > build/layout/ext_$*.log 2>&1 \
+	  || { tail -20 build/layout/ext_$*.log; exit 1; }
+	python3 scripts/merge_fingers.py build/layout/$*_ext.spice build/netlists/$*.spice $@
 
 # main job: the whole modulator at one corner, printing the bitstream mean
 sim: netlists

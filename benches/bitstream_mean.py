@@ -1,4 +1,4 @@
-"""Bitstream bench's figures: DOUT judged at its capture edge, the load's Q and the choppers' phase."""
+"""Bitstream bench's figures: DOUT and DOUT2 judged at their capture edge, the loads' Q and the choppers' phase."""
 
 import os
 import re
@@ -199,29 +199,50 @@ def listed(name, cycles):
         print(f"{name} in cycles: {' '.join(str(int(cycle)) for cycle in cycles)}")
 
 
-def capture_figures(waves, t0, period, vdd, name):
-    """Print the capture's figures, the load's Q and DOUT's timing; return the captured cycles and bits."""
-    require(waves, ("time", "v(q)", "v(clk)", "v(dout)", "v(xdut.d)"), name)
-    time, clk, dout = waves["time"], waves["v(clk)"], waves["v(dout)"]
-    cycles, decision, bits, wrong = dout_capture(time, clk, dout, waves["v(xdut.d)"], t0, period, vdd)
-    load_wrong = load_q_wrong(time, waves["v(q)"], cycles, decision, t0, period, vdd)
-    earliest, latest, setup, hold = dout_timing(time, clk, dout, t0, period, vdd, int(cycles[-1]))
-    print(f"dout_errors = {int(wrong.sum())}")
-    listed("dout_errors", cycles[wrong])
-    print(f"dout_bit_mismatches = {int(np.sum(bits != decision))}")
-    print(f"dout_cycles_counted = {len(cycles)}")
+# each output's columns in the waveform file and the names of its figures
+DOUT = {"out": "v(dout)", "decision": "v(xdut.d)", "q": "v(q)", "name": "dout", "load": "load_q", "capture": "capture"}
+DOUT2 = {"out": "v(dout2)", "decision": "v(xdut.d2)", "q": "v(q2)", "name": "dout2", "load": "load_q2",
+         "capture": "capture2"}
+
+
+def capture_figures(waves, t0, period, vdd, name, output=DOUT):
+    """Print an output's capture figures but its window errors, its load's Q and its timing; return the
+    captured cycles, the bits and the cycles whose capture window fails."""
+    require(waves, ("time", "v(clk)", output["q"], output["out"], output["decision"]), name)
+    time, clk, out = waves["time"], waves["v(clk)"], waves[output["out"]]
+    cycles, decision, bits, wrong = dout_capture(time, clk, out, waves[output["decision"]], t0, period, vdd)
+    load_wrong = load_q_wrong(time, waves[output["q"]], cycles, decision, t0, period, vdd)
+    earliest, latest, setup, hold = dout_timing(time, clk, out, t0, period, vdd, int(cycles[-1]))
+    print(f"{output['name']}_bit_mismatches = {int(np.sum(bits != decision))}")
+    print(f"{output['name']}_cycles_counted = {len(cycles)}")
     # the load's Q is no figure of the IP: the solver's step control does not watch its few-fC nodes
-    print(f"load_q_errors = {len(load_wrong)}")
-    listed("load_q_errors", load_wrong)
-    print(f"dout_change_earliest_ns = {earliest * 1e9:.3f}")
-    print(f"dout_change_latest_ns = {latest * 1e9:.3f}")
-    print(f"capture_setup_ns = {setup * 1e9:.3f}")
-    print(f"capture_hold_ns = {hold * 1e9:.3f}")
-    return cycles, bits
+    print(f"{output['load']}_errors = {len(load_wrong)}")
+    listed(f"{output['load']}_errors", load_wrong)
+    print(f"{output['name']}_change_earliest_ns = {earliest * 1e9:.3f}")
+    print(f"{output['name']}_change_latest_ns = {latest * 1e9:.3f}")
+    print(f"{output['capture']}_setup_ns = {setup * 1e9:.3f}")
+    print(f"{output['capture']}_hold_ns = {hold * 1e9:.3f}")
+    return cycles, bits, cycles[wrong]
+
+
+def held_low_wrong(time, clk, out, t0, period, vdd):
+    """Cycles in whose capture window (WINDOW either side of CLK's fall) an output held at 0 rises to
+    (1 - LEVEL) vdd or more; returns them and the count of cycles."""
+    _, falls = clock_edges(time, clk, t0, period, vdd)
+    cycles = np.arange(1, len(falls) + 1)
+    inside = falls + WINDOW <= time[-1]
+    if not inside.any():
+        raise BitstreamError("the run holds no complete capture window")
+    _, high = window_extremes(time, out, falls[inside] - WINDOW, falls[inside] + WINDOW)
+    return cycles[inside][high >= (1 - LEVEL) * vdd], int(inside.sum())
 
 
 def main(argv):
-    """The bitstream bench's post script; with a waveform file's path, the capture figures of that run."""
+    """The bitstream bench's post script; with a waveform file's path, the capture figures of that run.
+
+    With CASCADE high (the run log's cascade = 1) dout_errors counts DOUT2's capture windows as well as
+    DOUT's; with CASCADE low DOUT2 must stay at 0 in every capture window (dout2_held_errors).
+    """
     if argv:
         path = argv[0]
         with open(os.path.join(os.path.dirname(path), "run.log")) as handle:
@@ -237,11 +258,29 @@ def main(argv):
     period = read_log_value(log_text, "tclk_s")
     waves = read_waveforms(path)
     name = os.path.basename(path)
-    if not argv:
-        require(waves, ("v(xdut.xint1.chi)", "v(xdut.ch)"), name)
-    cycles, bits = capture_figures(waves, t0, period, vdd, name)
     if argv:
+        _, _, wrong = capture_figures(waves, t0, period, vdd, name)
+        print(f"dout_errors = {len(wrong)}")
+        listed("dout_errors", wrong)
         return
+    cascade = read_log_value(log_text, "cascade")
+    if cascade not in (0, 1):
+        raise BitstreamError(f"cascade = {cascade} in the run log, neither 0 nor 1")
+    require(waves, ("v(xdut.xint1.chi)", "v(xdut.ch)", "v(dout2)"), name)
+    cycles, bits, wrong = capture_figures(waves, t0, period, vdd, name)
+    if cascade:
+        _, _, wrong2 = capture_figures(waves, t0, period, vdd, name, DOUT2)
+        print(f"dout_errors = {len(wrong) + len(wrong2)}")
+        listed("dout_errors", wrong)
+        print(f"dout2_errors = {len(wrong2)}")
+        listed("dout2_errors", wrong2)
+    else:
+        print(f"dout_errors = {len(wrong)}")
+        listed("dout_errors", wrong)
+        held_wrong, held_count = held_low_wrong(waves["time"], waves["v(clk)"], waves["v(dout2)"], t0, period, vdd)
+        print(f"dout2_held_errors = {len(held_wrong)}")
+        listed("dout2_held_errors", held_wrong)
+        print(f"dout2_held_cycles_counted = {held_count}")
     print(f"mean = {bitstream_mean(cycles, bits):.6f}")
     chop_wrong, chop_count = chopper_phase_wrong(waves["time"], waves["v(xdut.xint1.chi)"], waves["v(xdut.ch)"],
                                                  t0, period, vdd)

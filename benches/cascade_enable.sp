@@ -1,4 +1,4 @@
-* cascade_enable bench: stage 2's gated phases, bias lines and DOUT2 with CASCADE high, then low
+* cascade_enable bench: stage 2's gated phases, bias lines, D1 and DOUT2 with CASCADE high, then low
 .param fclk=11.2896e6
 .param tper={1/fclk}
 .param tr=1n
@@ -18,13 +18,15 @@ rclk clks clk 50
 vcas cascade 0 pwl(0 {vdd} {6.75*tper} {vdd} {6.75*tper+1n} 0)
 * DIN stands for comparator 2's DOUT: a new bit 3 ns after each rise of CLK, alternating
 vdin din 0 pulse(0 {vdd} {2n+3n} 0.3n 0.3n {tper-0.3n} {2*tper})
+* D1 stands for comparator 1's decision, alternating as DIN
+vd1 d1 0 pulse(0 {vdd} {2n+3n} 0.3n 0.3n {tper-0.3n} {2*tper})
 ibias ibias 0 10u
 vspeed speed 0 {vdd}
 
 xclk vdd 0 clk p1 p1b p2 p2b p1a p1ab p2a p2ab ch chb clock_gen
 xbias vdd 0 ibias speed vbp vbpc vbnc vbcm bias
 xdut vddc 0 cascade p1 p1b p2 p2b p1a p1ab p2a p2ab vbp vbpc vbnc vbcm din
-+ q1 q1b q2 q2b q1a q1ab q2a q2ab vbp3 vbpc3 vbnc3 vbcm3 en enb dout2 cascade_enable
++ q1 q1b q2 q2b q1a q1ab q2a q2ab vbp3 vbpc3 vbnc3 vbcm3 en enb dout2 d1 d1g d1gb cascade_enable
 
 * stage 1's phase loads, as in the clock_gen bench: 259 fF on P1..P2B, 151 fF on P1A..P2AB, 403 fF on CH, CHB
 xl1 p1 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
@@ -64,6 +66,9 @@ xc14 vbcm3 0 sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1
 * DOUT2: a kit flip-flop taking it at CLK's fall, and 50 fF of wire
 xff clk dout2 vdd 0 0 vdd vdd qff sky130_fd_sc_hd__dfrtn_1
 xc15 dout2 0 sky130_fd_pr__cap_mim_m3_1 W=4.64 L=4.64 MF=1
+* D1G, D1GB 33 fF: Cr3a's reference gates, 23 fF as measured, and 10 fF of wire
+xc16 d1g 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1
+xc17 d1gb 0 sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1
 
 * 1 uA probes for the bias switches' resistance, off in the transient
 ipbp vbp3 0 dc 0
@@ -74,7 +79,7 @@ ipbcm 0 vbcm3 dc 0
 .control
 set num_threads=1
 save v(clk) v(p1) v(p1b) v(p2) v(p2b) v(p1a) v(p1ab) v(p2a) v(p2ab)
-+ v(q1) v(q1b) v(q2) v(q2b) v(q1a) v(q1ab) v(q2a) v(q2ab) v(en) v(enb) v(din) v(dout2)
++ v(q1) v(q1b) v(q2) v(q2b) v(q1a) v(q1ab) v(q2a) v(q2ab) v(en) v(enb) v(din) v(dout2) v(d1) v(d1g) v(d1gb)
 + v(vbp) v(vbpc) v(vbnc) v(vbcm) v(vbp3) v(vbpc3) v(vbnc3) v(vbcm3) i(vddc)
 tran 10p $&tstop
 * on window: cycles 3 to 6, from 2 ns before a rise of CLK; off window: cycles 9 to 12
@@ -144,6 +149,21 @@ meas tran edf trig v(dout2) val=$&v90 fall=1 td=$&ton targ v(dout2) val=$&v10 fa
 let dout2_delay_ns = max(ddr, ddf)*1e9
 let dout2_edge_ns = max(edr, edf)*1e9
 
+* D1 to D1G and D1GB, both edges, D1G behind D1GB, and the edges of both
+meas tran dgr trig v(d1) val=$&vh rise=1 td=$&ton targ v(d1g) val=$&vh rise=1 td=$&ton
+meas tran dgf trig v(d1) val=$&vh fall=1 td=$&ton targ v(d1g) val=$&vh fall=1 td=$&ton
+meas tran dbf trig v(d1) val=$&vh rise=1 td=$&ton targ v(d1gb) val=$&vh fall=1 td=$&ton
+meas tran dbr trig v(d1) val=$&vh fall=1 td=$&ton targ v(d1gb) val=$&vh rise=1 td=$&ton
+let d1_delay_ns = max(max(dgr, dgf), max(dbf, dbr))*1e9
+let d1_skew_ns = max(abs(dgr - dbf), abs(dgf - dbr))*1e9
+let emax = 0
+foreach n d1g d1gb
+  meas tran er trig v($n) val=$&v10 rise=1 td=$&ton targ v($n) val=$&v90 rise=1 td=$&ton
+  meas tran ef trig v($n) val=$&v90 fall=1 td=$&ton targ v($n) val=$&v10 fall=1 td=$&ton
+  let emax = max(emax, max(er, ef))
+end
+let d1_edge_ns = emax*1e9
+
 * bias lines with CASCADE high: OTA3's side less the main line, largest over the on window
 foreach b bp bpc bnc bcm
   let dv = v(v{$b}3) - v(v{$b})
@@ -176,6 +196,17 @@ foreach n q1b q2 q1a q2ab enb vbp3 vbpc3
 end
 let off_level_err_mv = off_err*1e3
 
+* D1G and D1GB while D1 still toggles: the worst excursion either way from the rail each rests on
+meas tran hi max v(d1g) from=$&toff to=$&tstop
+meas tran lo min v(d1g) from=$&toff to=$&tstop
+let d1g_off_v = hi
+let d1_err = max(hi, -lo)
+meas tran hi max v(d1gb) from=$&toff to=$&tstop
+meas tran lo min v(d1gb) from=$&toff to=$&tstop
+let d1gb_off_v = lo
+let d1_err = max(d1_err, max(vdd - lo, hi - vdd))
+let d1_off_err_mv = d1_err*1e3
+
 echo "nonoverlap_p_ns = $&nonoverlap_p_ns"
 echo "nonoverlap_q_ns = $&nonoverlap_q_ns"
 echo "nonoverlap_tg_p_ns = $&nonoverlap_tg_p_ns"
@@ -191,6 +222,9 @@ echo "edge_p_max_ns = $&edge_p_max_ns"
 echo "edge_q_max_ns = $&edge_q_max_ns"
 echo "dout2_delay_ns = $&dout2_delay_ns"
 echo "dout2_edge_ns = $&dout2_edge_ns"
+echo "d1_delay_ns = $&d1_delay_ns"
+echo "d1_skew_ns = $&d1_skew_ns"
+echo "d1_edge_ns = $&d1_edge_ns"
 echo "vbp3_diff_uv = $&vbp3_diff_uv"
 echo "vbpc3_diff_uv = $&vbpc3_diff_uv"
 echo "vbnc3_diff_uv = $&vbnc3_diff_uv"
@@ -201,11 +235,12 @@ echo "vbnc_v = $&vbnc_v"
 echo "vbcm_v = $&vbcm_v"
 echo "i_on_ua = $&i_on_ua"
 echo "i_off_na = $&i_off_na"
-foreach n q1 q1b q2 q2b q1a q1ab q2a q2ab en enb dout2 vbp3 vbpc3 vbnc3 vbcm3
+foreach n q1 q1b q2 q2b q1a q1ab q2a q2ab en enb dout2 d1g d1gb vbp3 vbpc3 vbnc3 vbcm3
   let x = {$n}_off_v
   echo "{$n}_off_v = $&x"
 end
 echo "off_level_err_mv = $&off_level_err_mv"
+echo "d1_off_err_mv = $&d1_off_err_mv"
 
 * switch resistance: 1 uA through each switch at the operating point, CASCADE high
 alter ipbp dc = 1u

@@ -5,6 +5,8 @@
 .param nfft = 8192
 .param kbin = 13
 .param amp = '10 ** (-3 / 20)'
+* stage 2 runs in the fast mode only (CR-2)
+.param cascade = speed
 
 .include benches/modulator_sine.inc
 

@@ -1,5 +1,5 @@
 * Whole modulator with a sine input, shared by the spectrum bench and the model's transistor replay. The
-* deck sets amp (peak, in units of full scale) and fsig; fclk, tclk and t0 come from here, and cycle 1
+* deck sets amp (peak, in units of full scale), fsig and cascade; fclk, tclk and t0 come from here, and cycle 1
 * starts at t0, when the sine starts from zero.
 
 .param fclk = '5.6448e6 * (1 + speed)'
@@ -11,6 +11,8 @@
 vdd vdd 0 pwl(0 0 tramp {vdd})
 vss vss 0 0
 vspeed speed 0 pwl(0 0 tramp 'speed * vdd')
+* CASCADE from the supply ramp, at the level the deck sets (cascade 0 or 1)
+vcascade cascade 0 pwl(0 0 tramp 'cascade * vdd')
 vclk clks 0 pulse(0 {vdd} t0 1n 1n '0.5 * tclk - 1n' tclk)
 rclk clks clk 50
 
@@ -24,12 +26,15 @@ rinn vinns vinn 100
 
 ibias ibias 0 10u
 
-xdut vdd vss clk speed vinp vinn vrefp vrefn vcm vcmi ibias dout modulator
+xdut vdd vss clk speed cascade vinp vinn vrefp vrefn vcm vcmi ibias dout dout2 modulator
 
 * DOUT load: a kit flip-flop that takes DOUT at CLK's falling edge, half a cycle from each change of
 * DOUT (which follows CLK's rise), reset input tied off
 xff clk dout vdd vss vss vdd vdd q sky130_fd_sc_hd__dfrtn_1
+* DOUT2 takes the same load
+xff2 clk dout2 vdd vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtn_1
 
 .include spice/integrator1.spice
 .include spice/integrator2.spice
+.include spice/integrator3.spice
 .include spice/modulator.spice

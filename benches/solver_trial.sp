@@ -1,6 +1,8 @@
 * solver_trial: whole modulator from a supply ramp, DC input +0.3 FS, 101 clock cycles, solver from --at
 
 .param xin = 0.3
+* stage 2 runs in the fast mode only (CR-2)
+.param cascade = speed
 .param tstop = 't0 + 101 * tclk'
 .include benches/modulator_stimulus.inc
 .csparam tstop = {tstop}

@@ -6,6 +6,8 @@
 * its 2nd harmonic (bin 26) lies in the 44.1 kHz band (bins 1 to 32), its 3rd (bin 39) beyond it
 .param kbin = 13
 .param amp = '10 ** (-3 / 20)'
+* stage 2 runs in the fast mode only (CR-2)
+.param cascade = speed
 
 .include benches/modulator_sine.inc
 .include benches/modulator_solver.inc

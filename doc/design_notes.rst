@@ -251,8 +251,52 @@ The cascade_enable bench's figures printed empty
    came after ``tran`` and made the operating point the current plot. Fix: print the transient's
    figures before ``op``.
 
+Stage 2's capacitor array: the right side's top plates left open
+   Symptom: the first ``int3_caps`` layout extracted two floating top-plate nets. Cause: the metal3
+   bridge from the via3 to the via2 of each trunk was drawn for the left side only, so the GP tracks
+   never reached their trunk. Fix: the bridge runs from the trunk towards its via3 on either side;
+   DRC (Magic and KLayout) and LVS then pass (``signoff/stage2.toml``).
+
+The capacitor ratio row first judged the ratio the canceller does not use
+   Symptom: the first ``int3_caps`` row held Cs3/Ci3 and Cr3b/Ci3 to 0.25 within 0.2 %, and the
+   drawn array read 0.21 to 0.26 % at the four corners (``int3_ratio``, extracted). Cause: in a
+   first-order loop with a one-bit quantizer Ci3 sets only the loop's gain; the signal that reaches
+   V2, and so the cancellation of e1, follows Cs3/Cr3b (and Cr3a/Cr3b for the D1 path), which the
+   model reads as ``int3_y2_path_error_pct`` from the coefficient deck. Both plates of each ratio
+   see the same wiring, so their errors share a sign. Fix: the row ``int3_y2_path_ratio`` holds
+   Cs3/Cr3b to 1 within the architecture's "about 0.1 %": 0.046 to 0.058 % at the corners; the bench
+   still prints the ratios to Ci3 and the D1 path (0.57 % at tt).
+
+The model read stage 2's capacitors from a level that no longer held them
+   Symptom: with the capacitors moved into ``int3_caps`` the model's reader stopped with "no MIM
+   unit between tp and sbp". Cause: it read the MIM lines of ``int3_network`` in the schematic. Fix:
+   it reads ``int3_caps`` from the netlist that signoff gives the bench, the extraction with its
+   wiring, as it reads the first integrator's (CR-4: capacitor values read from the netlist).
+
+Stage 2 drew 1.2 uA with CASCADE low
+   Symptom: ``stage2_off`` read 1.14 to 1.25 uA in the fast mode at tt, ss_hot and ff_cold (0.48
+   to 0.63 uA in the slow mode), over the 1 uA allowed. Cause: with CASCADE low the gate parks Q2
+   high, so that Cs3's bottom plates rest on VCM, and integrator3's D1 reference switches enable on
+   Q2 and D1, so their gates and Cr3a's bottom plates followed stage 1's decision every cycle
+   (1.06 of 1.07 uA at tt, by a split supply; 4 to 40 nA with D1 held still).
+
 Tools and benches
 -----------------
+
+The extracted OTA1 simulated finger by finger
+   Symptom: each whole-modulator time point cost 40 ms at ff_cold (2,329 s for the fast-mode
+   bitstream run in the CI run of c55a6e2), two thirds of it in the devices' load. Cause: the
+   extraction of OTA1 held 244 transistors, 236 fingers and 8 shorted dummies, where its schematic has
+   19 devices with nf fingers: 41 % of the 597 transistors of a whole-modulator run. A 30-cycle cut
+   of that run took 163 s with the extraction and 111 s with OTA1's schematic, the same number of
+   time points. Fix: ``make layout`` extracts OTA1 with Magic (``scripts/extract_cell.tcl``, wiring
+   capacitance, no resistance) and ``scripts/merge_fingers.py`` makes the fingers of each device one
+   transistor of the summed width with nf fingers and the summed junctions, and drops the shorted
+   dummies, which carry nothing; every capacitor stays. signoff takes it as OTA1's extraction
+   (``extracted``): LVS matches its 19 devices and its wiring is Magic's 441.2 fF. In the solver
+   trial's batch, against the same reference, the run with it kept every decision (dy1 0.244 mV, dy2
+   1.524 mV) and took 227.9 s against 396.9 s for the same run with the finger-by-finger extraction
+   (0.57); the 30-cycle cut took 84 s.
 
 Whole-modulator runs longer with the integrator extracted
    Symptom: in the clean-clone CI run the slow-mode bitstream run at ff_cold took 1040 s, over the

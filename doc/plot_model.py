@@ -1,5 +1,5 @@
 """Plots of the model for the datasheet: the output spectrum at -3 dBFS in each band, and SNDR against
-input level in the 22.05 kHz band.
+input level in the 22.05 kHz band, of the bitstream and of the 2-1 cascade's Y.
 
 Usage: python3 doc/plot_model.py RUN_FOLDER
 RUN_FOLDER is a `model` bench run folder (build/signoff/modulator/.../model/CORNER); the script reads
@@ -50,12 +50,18 @@ def main(folder):
 
     dr, slope, levels, values = bench.dynamic_range(modes[0], bench.FS_SLOW, bench.BAND_SLOW, chopped)
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
-    ax.plot(levels, values, "o-", color="tab:blue", label="model SNDR, 22.05 kHz band")
+    ax.plot(levels, values, "o-", color="tab:blue", label=f"second-order mode (CASCADE low): range {dr:.1f} dB")
     line = np.array([-dr, -20.0])
-    ax.plot(line, slope * line + slope * dr, "--", color="0.4", lw=0.8, label=f"fitted line: range {dr:.1f} dB")
+    ax.plot(line, slope * line + slope * dr, "--", color="0.4", lw=0.8)
+    if "int3" in modes[0]:
+        dr3, slope3, levels3, values3 = bench.dynamic_range(modes[0], bench.FS_SLOW, bench.BAND_SLOW, chopped,
+                                                            cascade=True)
+        ax.plot(levels3, values3, "s-", color="tab:orange", label=f"2-1 cascade's Y (CASCADE high): range {dr3:.1f} dB")
+        line3 = np.array([-dr3, -20.0])
+        ax.plot(line3, slope3 * line3 + slope3 * dr3, "--", color="0.4", lw=0.8)
     ax.set_xlabel("input level (dBFS)")
     ax.set_ylabel("SNDR (dB)")
-    ax.set_title(f"model at {corner}, 5.6448 MHz clock, 1.419 kHz", fontsize=8)
+    ax.set_title(f"model at {corner}, 5.6448 MHz clock, 1.419 kHz; dashed: the lines the ranges are fitted on", fontsize=8)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()

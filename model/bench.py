@@ -109,6 +109,34 @@ def run_samples(values, waves, vdd, first):
     return {key: np.array(value) for key, value in out.items()}, period
 
 
+def stage2_samples(values, waves, vdd, first):
+    """Per cycle of a transistor run with CASCADE high, from cycle `first` on: y2 at P1A's fall (the value
+    Cs3 holds when its sampling switch opens), D2 in the middle of P2A and y3 at P2A's fall."""
+    t0, period, ncycle = values["t0_s"], values["tclk_s"], int(values["ncycle"])
+    time = waves["time"]
+    half = vdd / 2
+    p1a_fall = blocks.crossings(time, waves["p1a"], half, False)
+    p2a_rise = blocks.crossings(time, waves["p2a"], half, True)
+    p2a_fall = blocks.crossings(time, waves["p2a"], half, False)
+    out = {"y2": [], "v2": [], "y3": []}
+    for k in range(first, ncycle + 1):
+        in_cycle = lambda edges: edges[np.floor((edges - t0) / period).astype(int) + 1 == k]
+        p1a, p2a = in_cycle(p1a_fall), in_cycle(p2a_rise)
+        if len(p1a) == 0 or len(p2a) == 0:
+            raise blocks.BlockError(f"run: cycle {k} has no P1A fall or P2A rise")
+        later = p2a_fall[p2a_fall > p2a[0]]
+        if len(later) == 0:
+            raise blocks.BlockError(f"run: P2A does not fall after cycle {k}")
+        t_mid = (p2a[0] + later[0]) / 2
+        d2 = np.interp(t_mid, time, waves["d2"])
+        if abs(d2 - half) < 0.3 * vdd:
+            raise blocks.BlockError(f"run: D2 undecided in P2 of cycle {k}")
+        out["y2"].append(np.interp(p1a[0], time, waves["y2"]))
+        out["v2"].append(1.0 if d2 > half else -1.0)
+        out["y3"].append(np.interp(later[0] - 0.1e-9, time, waves["y3"]))
+    return {key: np.array(value) for key, value in out.items()}
+
+
 def is_chopped(chop):
     """True where CH in the middle of each P2A alternates, False where it stays put."""
     toggles = int(np.sum(chop[1:] != chop[:-1]))
@@ -180,28 +208,39 @@ def stage2_figures(env):
     return ota3, coeffs
 
 
-def stage2_capacitors(ota1):
-    """Stage 2's capacitors from its schematic (spice/integrator3.spice), with the kit's MIM capacitance per
-    area at the corner and a mismatch draw of their own."""
+def stage2_capacitors(env, ota1):
+    """Stage 2's capacitors from int3_caps in the netlist that signoff gives (extracted), with the kit's
+    MIM capacitance per area at the corner and a mismatch draw of their own (CR-4)."""
     rng = np.random.default_rng(SEED_CAPS_STAGE2)
-    with open(os.path.join(blocks.ROOT, "spice/integrator3.spice")) as handle:
+    with open(env["netlist"]) as handle:
         return params.third_integrator_caps(handle.read(), ota1["mim_ca_ff_per_um2"], ota1["mim_dw_um"], rng)
 
 
+def stage2_caps(c3):
+    """Stage 2's capacitors, each the mean of its two sides."""
+    return {name: (c3[f"{name}_p"] + c3[f"{name}_n"]) / 2 for name in ("cs", "cra", "crb", "ci")}
+
+
+def third_integrator(ota3, ota3_fast, caps, coeffs, t_int):
+    """The third integrator's parameters at one speed. Its coefficients are the steps fitted from the
+    coefficient deck, which runs in the fast mode, times 1 + 1/T2 of OTA3 in the fast mode: the settled
+    step of loop.settled is a u / (1 + 1/T2), and the model's integration applies that again. Finite gain,
+    settling and swing come from OTA3's deck at the speed, the capacitors from the schematic (for the
+    summing node's parasitic)."""
+    scale = 1 + params.gain_fit(ota3_fast)["g0"]
+    i3 = params.integrator(ota3, caps["cs"] + caps["cra"] + caps["crb"], caps["ci"], t_int)
+    i3.update({"a": coeffs["k_y2"] * scale, "k_v1": coeffs["k_v1"] * scale, "k_v2": coeffs["k_v2"] * scale,
+               "cs_f": caps["cs"], "cra_f": caps["cra"], "crb_f": caps["crb"], "ci_f": caps["ci"]})
+    return i3
+
+
 def stage2_parameters(model, cmp, ota3, c3, coeffs):
-    """Stage 2's parameters in both modes, added to the model's. Its coefficients are the steps fitted
-    from the coefficient deck, which runs in the fast mode, times 1 + 1/T2 of OTA3 in the fast mode: the
-    settled step of loop.settled is a u / (1 + 1/T2), and the model's integration applies that again.
-    Finite gain, settling, swing and noise come from OTA3's deck at each speed, the capacitors from the
-    schematic (for kT/C and the summing node's parasitic), comparator 2's offset from the comparator
-    deck (the same cell as comparator 1)."""
-    caps = {name: (c3[f"{name}_p"] + c3[f"{name}_n"]) / 2 for name in ("cs", "cra", "crb", "ci")}
-    scale = 1 + params.gain_fit(ota3[1])["g0"]
+    """Stage 2's parameters in both modes, added to the model's: the third integrator (third_integrator),
+    OTA3's noise from its deck at each speed, comparator 2's offset from the comparator deck (the same
+    cell as comparator 1)."""
+    caps = stage2_caps(c3)
     for speed in (0, 1):
-        i3 = params.integrator(ota3[speed], caps["cs"] + caps["cra"] + caps["crb"], caps["ci"],
-                               model[speed]["int1"]["t_int_s"])
-        i3.update({"a": coeffs["k_y2"] * scale, "k_v1": coeffs["k_v1"] * scale, "k_v2": coeffs["k_v2"] * scale,
-                   "cs_f": caps["cs"], "cra_f": caps["cra"], "crb_f": caps["crb"], "ci_f": caps["ci"]})
+        i3 = third_integrator(ota3[speed], ota3[1], caps, coeffs, model[speed]["int1"]["t_int_s"])
         o3 = params.noise_fit(ota3[speed])
         o3["offset_v"] = ota3[speed]["offset_mv"] * 1e-3
         model[speed].update({"int3": i3, "ota3": o3, "comparator2": {"offset_v": cmp["offset_mv"] * 1e-3}})
@@ -278,7 +317,7 @@ def say_noise(tag, o):
 def cascade_figures(env, cmp, ota1, model, chopped):
     """Stage 2's parameters at the corner, and SNDR, dynamic range and peaks of the cascade's Y."""
     ota3, coeffs = stage2_figures(env)
-    c3 = stage2_capacitors(ota1)
+    c3 = stage2_capacitors(env, ota1)
     stage2_parameters(model, cmp, ota3, c3, coeffs)
     # the fitted parameters of both stages, for the datasheet's plots (doc/plot_model.py)
     with open(os.path.join(env["folder"], "model_params.json"), "w") as handle:

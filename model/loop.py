@@ -219,6 +219,20 @@ def replay_first(x, v, v_start, y1_start, p1, e1):
     return y1
 
 
+@njit
+def replay_third(y2_held, v1, v2, y3_start, p3, k_v1, k_v2, e3):
+    """Stage 2 alone, driven by the y2 that Cs3 held in each cycle and the recorded decisions v1 and v2,
+    from y3_start at the end of the cycle before; e3 as in run_second_stage."""
+    n = y2_held.shape[0]
+    y3 = np.empty(n)
+    y = y3_start
+    for k in range(n):
+        u3 = y2_held[k] - (k_v1 * v1[k] + k_v2 * v2[k] - e3[k]) / p3[0]
+        y = integrate(y, u3, p3[0], p3[1], p3[2], p3[3], p3[4], p3[5], p3[6], p3[7], p3[8], p3[9])
+        y3[k] = y
+    return y3
+
+
 def chop_sign(n, chopped=True):
     """The chopping sign of each integration phase: CH toggles at each rise of P1, so it alternates."""
     if not chopped:

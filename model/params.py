@@ -141,15 +141,23 @@ def second_integrator_caps(netlist_text, ca, dw, rng):
 
 
 def third_integrator_caps(netlist_text, ca, dw, rng):
-    """Cs3, Cr3a, Cr3b and Ci3 of each side from int3_network (spice/integrator3.spice, schematic)."""
-    units = mim_units(subckt_lines(netlist_text, "int3_network"))
+    """Cs3, Cr3a, Cr3b and Ci3 of each side from int3_caps as signoff gives it (extracted or schematic),
+    each the MIM units plus the wiring between the same two nets, less the wiring from its top net to
+    the other side's net (as first_integrator_caps)."""
+    lines = subckt_lines(netlist_text, "int3_caps")
+    units = mim_units(lines)
+    wires = wiring(lines)
+
+    def wire(a, b):
+        return wires.get(tuple(sorted((a, b))), 0.0)
+
     caps = {}
-    for side, top, sample, ref_a, ref_b, summing, out in (("p", "tp", "sbp", "rap", "rbp", "gn", "op"),
-                                                          ("n", "tn", "sbn", "ran", "rbn", "gp", "on")):
-        caps[f"cs_{side}"], _ = group(units, top, sample, ca, dw, rng)
-        caps[f"cra_{side}"], _ = group(units, top, ref_a, ca, dw, rng)
-        caps[f"crb_{side}"], _ = group(units, top, ref_b, ca, dw, rng)
-        caps[f"ci_{side}"], _ = group(units, summing, out, ca, dw, rng)
+    for side, other, top, sample, ref_a, ref_b, summing, out in (
+            ("p", "n", "tp", "sbp", "rap", "rbp", "gn", "op"), ("n", "p", "tn", "sbn", "ran", "rbn", "gp", "on")):
+        for name, a, b, cross in (("cs", top, sample, "sb" + other), ("cra", top, ref_a, "ra" + other),
+                                  ("crb", top, ref_b, "rb" + other), ("ci", summing, out, "o" + other)):
+            units_f, _ = group(units, a, b, ca, dw, rng)
+            caps[f"{name}_{side}"] = units_f + wire(a, b) - wire(a, cross)
     return caps
 
 

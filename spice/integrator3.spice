@@ -31,16 +31,8 @@ xsrn rbn VCM p1g p1gb VDD VSS tgate WN=5 WP=16
 xsap rap VCM p1ga p1gab VDD VSS tgate WN=1 WP=2
 xsan ran VCM p1ga p1gab VDD VSS tgate WN=1 WP=2
 
-* Cs3 and Cr3b, 1 unit a side each
-xcsp tp sbp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcsn tn sbn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcrbp tp rbp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcrbn tn rbn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-
-* Cr3a, an eighth of a unit a side: the kit's C = 2 fF/um^2 (W + 0.15 um) (L + 0.15 um) at typical
-* passives gives 62.0 fF here against a unit's 496.1 fF; the 0.15 um edge term moves the ratio 2 % at the corners
-xcrap tp rap sky130_fd_pr__cap_mim_m3_1 W=5.42 L=5.42 MF=1
-xcran tn ran sky130_fd_pr__cap_mim_m3_1 W=5.42 L=5.42 MF=1
+* Cs3, Cr3b, Cr3a and Ci3, drawn in common centroid
+xcaps tp tn sbp sbn rbp rbn rap ran GN GP OP ON VSS int3_caps
 
 * top-plate switches, as int2's; the p side sums onto GN, the inverting input
 xtrp tp VCMI P1A P1AB VDD VSS tgate WN=5 WP=2
@@ -52,16 +44,6 @@ xtsn tn GP P2A P2AB VDD VSS tgate WN=5 WP=2
 xclp OP VSS sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
 xcln ON VSS sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
 xcmfb VDD VSS P1 P1B P2 P2B OP ON VCM VBCM VCMC cmfb3
-
-* Ci3, 4 units a side
-xcip1 GN OP sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip2 GN OP sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip3 GN OP sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcip4 GN OP sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin1 GP ON sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin2 GP ON sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin3 GP ON sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
-xcin4 GP ON sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
 
 * stage off (ENB high): outputs, summing nodes and VCMC held at VSS; EN high leaves them off
 * Standard Vt: a summing node dips below ground at the integration kick, which a low-Vt nMOS would leak.
@@ -78,20 +60,11 @@ xhgp GP ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) 
 xhcm VCMC ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
-* wire load estimates
+* wire load estimates outside int3_caps; its extraction gives the top and bottom plates' wiring,
+* so only the runs on to OTA3, the switches and comparator 2 stay here
 * summing nodes: 40 um of metal 2 at 0.1 fF/um, as int2 (Ci3 is as large as Ci2)
 CWgn GN VSS 4f
 CWgp GP VSS 4f
-* top plates: 30 um, two units and Cr3a against int2's three units
-CWtp tp VSS 3f
-CWtn tn VSS 3f
-* unit bottom plates: 30 um each; Cr3a's: 20 um
-CWsbp sbp VSS 3f
-CWsbn sbn VSS 3f
-CWrbp rbp VSS 3f
-CWrbn rbn VSS 3f
-CWrap rap VSS 2f
-CWran ran VSS 2f
 * outputs, on to comparator 2: 100 um
 CWop OP VSS 10f
 CWon ON VSS 10f

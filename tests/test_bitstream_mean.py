@@ -455,21 +455,35 @@ def test_log_value():
         read_log_value("t0_s =\n", "t0_s")
 
 
-BENCH_COLUMNS = ("time", "v(q)", "v(clk)", "v(dout)", "v(xdut.d)", "v(xdut.xint1.chi)", "v(xdut.ch)")
+BENCH_COLUMNS = ("time", "v(q)", "v(clk)", "v(dout)", "v(xdut.d)", "v(xdut.xint1.chi)", "v(xdut.ch)", "v(q2)",
+                 "v(dout2)", "v(xdut.d2)")
 
 
-def write_run(folder, waves, chopper, columns=BENCH_COLUMNS, name="bitstream.txt", log=""):
-    """A run folder as a bench leaves it: run.log and a waveform file with the given columns."""
+def write_run(folder, waves, chopper, columns=BENCH_COLUMNS, name="bitstream.txt", log=None, second=None,
+              cascade=0):
+    """A run folder as a bench leaves it: run.log and a waveform file with the given columns.
+
+    second: DOUT2's waves (time, clk, dout2, d2, q2) as capture_waves gives them; without it DOUT2, D2
+    and its load's Q sit at 0 V. The log states cascade unless log is given.
+    """
     chop_time, chi, ch = chopper
-    time = np.union1d(waves[0], chop_time)
+    extra = [chop_time] if second is None else [chop_time, second[0]]
+    time = np.union1d(waves[0], np.concatenate(extra))
     clk, dout, d, q = (np.interp(time, waves[0], wave) for wave in waves[1:])
+    if second is None:
+        dout2 = d2 = q2 = np.zeros(len(time))
+    else:
+        dout2, d2, q2 = (np.interp(time, second[0], wave) for wave in second[2:])
     by_name = {"time": time, "v(q)": q, "v(clk)": clk, "v(dout)": dout, "v(xdut.d)": d,
-               "v(xdut.xint1.chi)": np.interp(time, chop_time, chi), "v(xdut.ch)": np.interp(time, chop_time, ch)}
+               "v(xdut.xint1.chi)": np.interp(time, chop_time, chi), "v(xdut.ch)": np.interp(time, chop_time, ch),
+               "v(q2)": q2, "v(dout2)": dout2, "v(xdut.d2)": d2}
     rows = np.column_stack([by_name[column] for column in columns])
     with open(folder / name, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         for row in rows:
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    if log is None:
+        log = f"cascade = {cascade}\n"
     (folder / "run.log").write_text(f"t0_s = {T0}\ntclk_s = {PERIOD}\n{log}")
 
 
@@ -528,12 +542,12 @@ def test_capture_file_prints_the_capture_figures_only(tmp_path, monkeypatch, cap
 
 def test_capture_file_without_its_supply_fails(tmp_path, monkeypatch):
     write_run(tmp_path, capture_waves(mixed_decisions(80)), chopper_waves(80), BENCH_COLUMNS[:5],
-              "dout_capture.txt")
+              "dout_capture.txt", "")
     with pytest.raises(BitstreamError, match="vdd_v"):
         script.main([str(tmp_path / "dout_capture.txt")])
 
 
-@pytest.mark.parametrize("missing", ["v(xdut.d)", "v(dout)", "v(xdut.xint1.chi)", "v(xdut.ch)"])
+@pytest.mark.parametrize("missing", ["v(xdut.d)", "v(dout)", "v(xdut.xint1.chi)", "v(xdut.ch)", "v(dout2)"])
 def test_script_fails_without_a_column(tmp_path, monkeypatch, missing):
     columns = tuple(column for column in BENCH_COLUMNS if column != missing)
     write_run(tmp_path, capture_waves([1, 1, 1, 0] * 75), chopper_waves(300), columns)
@@ -549,3 +563,52 @@ def test_script_fails_on_a_short_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(BitstreamError, match="not 45 to 300"):
         script.main([])
+
+
+# DOUT2: counted in dout_errors with CASCADE high, held at 0 with CASCADE low
+
+def test_cascade_high_counts_dout2_in_dout_errors(tmp_path, monkeypatch, capsys):
+    decisions = [1, 1, 1, 0] * 75
+    second = glitch(capture_waves(mixed_decisions(300)), fall(90) - 1e-9, 0.0)
+    write_run(tmp_path, capture_waves(decisions), chopper_waves(300), second=second, cascade=1)
+    figures, notes = run_script(monkeypatch, capsys, tmp_path)
+    assert figures["dout_errors"] == "1"
+    assert figures["dout2_errors"] == "1"
+    assert figures["dout2_cycles_counted"] == "301"
+    assert "dout2_errors in cycles: 90" in notes
+    assert "dout2_held_errors" not in figures
+    assert float(figures["mean"]) == pytest.approx(0.5)
+
+
+def test_cascade_high_without_dout2_activity_fails(tmp_path, monkeypatch, capsys):
+    # DOUT2 at 0 throughout: its timing is undecided, so the run fails rather than passing
+    write_run(tmp_path, capture_waves([1, 1, 1, 0] * 75), chopper_waves(300), cascade=1)
+    with pytest.raises(BitstreamError, match="never changes"):
+        run_script(monkeypatch, capsys, tmp_path)
+
+
+def test_cascade_low_holds_dout2_at_zero(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, capture_waves([1, 1, 1, 0] * 75), chopper_waves(300))
+    figures, _ = run_script(monkeypatch, capsys, tmp_path)
+    assert figures["dout2_held_errors"] == "0"
+    assert figures["dout2_held_cycles_counted"] == "301"
+    assert "dout2_errors" not in figures
+
+
+def test_cascade_low_counts_dout2_that_leaves_zero(tmp_path, monkeypatch, capsys):
+    # DOUT2 follows a stream although CASCADE is low: every captured 1 is a held error
+    decisions2 = [1, 0] * 150
+    write_run(tmp_path, capture_waves([1, 1, 1, 0] * 75), chopper_waves(300),
+              second=capture_waves(decisions2))
+    figures, _ = run_script(monkeypatch, capsys, tmp_path)
+    assert figures["dout2_held_errors"] == "150"
+    assert figures["dout_errors"] == "0"
+
+
+def test_cascade_level_missing_or_odd_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, capture_waves([1, 1, 1, 0] * 75), chopper_waves(300), log="")
+    with pytest.raises(BitstreamError, match="cascade"):
+        run_script(monkeypatch, capsys, tmp_path)
+    write_run(tmp_path, capture_waves([1, 1, 1, 0] * 75), chopper_waves(300), log="cascade = 0.5\n")
+    with pytest.raises(BitstreamError, match="neither 0 nor 1"):
+        run_script(monkeypatch, capsys, tmp_path)

@@ -139,7 +139,7 @@ def test_stage_two_noise_reaches_y_shaped_twice():
 
 
 def test_d1_path_on_d2_costs_a_few_db_and_shows_in_x2():
-    # Cr3a switched by D2 (the planted fault tests/faults/int3_cr3a_on_d2.patch): k_v1 = 0 and
+    # Cr3a switched by D2 (a fault first tried as the planted one, design notes): k_v1 = 0 and
     # k_v2 = 0.25 + 1/32. Stage 2 then sees 0.89 y2 in place of y2 - v1 / 8, which leaks e1 at -19 dB,
     # shaped twice: the ideal cascade loses about 4 dB, far less than the thermal floor hides
     p = ideal_params()
@@ -190,7 +190,7 @@ def test_stage2_fit_recovers_known_coefficients():
 
 
 def test_third_integrator_caps_are_read_from_the_schematic():
-    caps = params.third_integrator_caps(open(Path(__file__).resolve().parents[1] / "spice/integrator3.spice").read(),
+    caps = params.third_integrator_caps(open(Path(__file__).resolve().parents[1] / "spice/int3_caps.spice").read(),
                                         2.0, 0.0, np.random.default_rng(0))
     unit = 2e-15 * 15.6 * 15.6
     for side in ("p", "n"):
@@ -198,6 +198,31 @@ def test_third_integrator_caps_are_read_from_the_schematic():
         assert caps[f"crb_{side}"] == pytest.approx(unit, rel=0.03)
         assert caps[f"ci_{side}"] == pytest.approx(4 * unit, rel=0.03)
         assert caps[f"cra_{side}"] == pytest.approx(unit / 8, rel=0.1)
+
+
+def test_third_integrator_caps_take_the_extractions_wiring():
+    # an extraction's C lines: 10 fF more between Cs3's plates, 4 fF from its top plate to the other
+    # side's bottom plate, which counts against it; a MIM with no rng spread (sigma scaled away by w = l)
+    text = """.subckt int3_caps TP TN SBP SBN RBP RBN RAP RAN GN GP OP ON VSS
+X0 TP SBP sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+X1 TN SBN sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+X2 TP RBP sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+X3 TN RBN sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+X4 TP RAP sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
+X5 TN RAN sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42
+X6 GN OP sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
+X7 GP ON sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
+C0 TP SBP 10f
+C1 TP SBN 4f
+C2 VSS TP 7f
+.ends
+"""
+    plain = params.third_integrator_caps(text.replace("C0 TP SBP 10f\nC1 TP SBN 4f\n", ""), 2.0, 0.0,
+                                         np.random.default_rng(0))
+    wired = params.third_integrator_caps(text, 2.0, 0.0, np.random.default_rng(0))
+    assert wired["cs_p"] - plain["cs_p"] == pytest.approx(6e-15)
+    assert wired["cs_n"] == plain["cs_n"]
+    assert wired["ci_p"] == plain["ci_p"]
 
 
 def test_kt_over_c_sets_the_floor():

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -170 120 -170 {}
-L 4 -120 170 120 170 {}
-L 4 -120 -170 -120 170 {}
-L 4 120 -170 120 170 {}
+L 4 -120 190 120 190 {}
+L 4 -120 -170 -120 190 {}
+L 4 120 -170 120 190 {}
 L 4 -140 -150 -120 -150 {}
 L 4 -140 -130 -120 -130 {}
 L 4 -140 -110 -120 -110 {}
@@ -42,6 +42,9 @@ L 4 120 70 140 70 {}
 L 4 120 90 140 90 {}
 L 4 120 110 140 110 {}
 L 4 120 130 140 130 {}
+L 4 -140 170 -120 170 {}
+L 4 120 150 140 150 {}
+L 4 120 170 140 170 {}
 B 5 -142.5 -152.5 -137.5 -147.5 {name=VDD dir=inout}
 B 5 -142.5 -132.5 -137.5 -127.5 {name=VSS dir=inout}
 B 5 -142.5 -112.5 -137.5 -107.5 {name=CASCADE dir=in}
@@ -73,6 +76,9 @@ B 5 137.5 67.5 142.5 72.5 {name=VBCM3 dir=inout}
 B 5 137.5 87.5 142.5 92.5 {name=EN dir=out}
 B 5 137.5 107.5 142.5 112.5 {name=ENB dir=out}
 B 5 137.5 127.5 142.5 132.5 {name=DOUT2 dir=out}
+B 5 -142.5 167.5 -137.5 172.5 {name=D1 dir=in}
+B 5 137.5 147.5 142.5 152.5 {name=D1G dir=out}
+B 5 137.5 167.5 142.5 172.5 {name=D1GB dir=out}
 T {VDD} -115 -157 0 0 0.2 0.2 {}
 T {VSS} -115 -137 0 0 0.2 0.2 {}
 T {CASCADE} -115 -117 0 0 0.2 0.2 {}
@@ -104,5 +110,8 @@ T {VBCM3} 115 63 0 1 0.2 0.2 {}
 T {EN} 115 83 0 1 0.2 0.2 {}
 T {ENB} 115 103 0 1 0.2 0.2 {}
 T {DOUT2} 115 123 0 1 0.2 0.2 {}
+T {D1} -115 163 0 0 0.2 0.2 {}
+T {D1G} 115 143 0 1 0.2 0.2 {}
+T {D1GB} 115 163 0 1 0.2 0.2 {}
 T {@symname} -60 -210 0 0 0.3 0.3 {}
-T {@name} -60 180 0 0 0.3 0.3 {}
+T {@name} -60 200 0 0 0.3 0.3 {}

@@ -2,6 +2,8 @@
 
 * -6 dBFS at fs/32, so y1 and the decisions take many combinations within the 40 cycles
 .param amp = '10 ** (-6 / 20)'
+* stage 2 runs in the fast mode only (CR-2)
+.param cascade = speed
 
 .include benches/modulator_sine.inc
 .include benches/modulator_solver.inc

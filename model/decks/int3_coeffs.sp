@@ -62,7 +62,7 @@ xint3 vdd 0 y2p y2n vrefp vrefn vcmi vcm vbcm vbp vbpc vbnc p1 p1b p2 p2b p1a p1
 xcmp vdd 0 p1 y3p y3n d2c d2bc dout2c comparator
 .include spice/integrator3.spice
 
-.options klu
+* Sparse 1.3: with the array's coupling capacitors KLU took four times the Newton iterations
 .save v(y2p) v(y2n) v(y3p) v(y3n) v(d1) v(d2) v(p1a) v(p2a)
 
 .control

@@ -2,6 +2,8 @@
 
 * -3 dBFS at fs/256 from cycle 1: one period over the 256 compared cycles (42 to 297)
 .param amp = '10 ** (-3 / 20)'
+* stage 2 runs in the fast mode only (CR-2)
+.param cascade = speed
 
 .include benches/modulator_sine.inc
 .include benches/modulator_solver.inc
@@ -14,9 +16,9 @@
 .csparam tclk = {tclk}
 .csparam ncycle = {ncycle}
 
-* the summing nodes give the charge state y1 - (sp - sn) for the chopper-swap fit
+* the summing nodes give the charge state y1 - (sp - sn) for the chopper-swap fit; y2, y3 and D2 for stage 2's replay
 .save v(vinp) v(vinn) v(xdut.d) v(xdut.y1p) v(xdut.y1n) v(xdut.p1a) v(xdut.p2a) v(xdut.ch) v(xdut.xint1.chi)
-+ v(xdut.xint1.xnet.sp) v(xdut.xint1.xnet.sn)
++ v(xdut.xint1.xnet.sp) v(xdut.xint1.xnet.sn) v(xdut.y2p) v(xdut.y2n) v(xdut.y3p) v(xdut.y3n) v(xdut.d2)
 
 .control
 set num_threads=1
@@ -31,7 +33,10 @@ let p2a = v(xdut.p2a)
 let ch = v(xdut.ch)
 let chi = v(xdut.xint1.chi)
 let sd = v(xdut.xint1.xnet.sp) - v(xdut.xint1.xnet.sn)
-wrdata replay.txt x y1 d p1a p2a ch chi sd
+let y2 = v(xdut.y2p) - v(xdut.y2n)
+let y3 = v(xdut.y3p) - v(xdut.y3n)
+let d2 = v(xdut.d2)
+wrdata replay.txt x y1 d p1a p2a ch chi sd y2 y3 d2
 echo "t0_s = $&t0"
 echo "tclk_s = $&tclk"
 echo "ncycle = $&ncycle"
