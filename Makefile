@@ -64,7 +64,7 @@ build/netlists/%.spice: xschem/%.sch xschem/%.sym
 # that the specification's ranges allow (benches/crossings.toml), the first integrator extracted; results, misses too,
 # in doc/crossings.rst
 CROSSINGS := ss_hivdd_cold_lowrc ff_lovdd_hot_highrc
-CROSSING_BENCHES := clock_gen switches comparator ota1_loop ota2_loop settling settling_leak bitstream
+CROSSING_BENCHES := clock_gen switches comparator ota1_loop ota2_loop ota3_loop stage2_off settling settling_leak bitstream
 
 build/crossings/int1_network_probe.spice: spice/int1_network.spice
 	@mkdir -p build/crossings

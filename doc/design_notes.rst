@@ -251,6 +251,13 @@ The cascade_enable bench's figures printed empty
    came after ``tran`` and made the operating point the current plot. Fix: print the transient's
    figures before ``op``.
 
+Stage 2's capacitor array judged in a configuration with no drawn checks
+   Symptom: ``signoff run`` of a configuration that includes the modulator's, with the array as a
+   cell, refused ``--only drc,lvs,pex``. Cause: the modulator's locked limits make it kind models,
+   which has no drawn group. Fix: ``signoff/stage2.toml``, kind analog, judges the array alone (DRC,
+   LVS, extraction, its ratio row and a planted layout fault), as ``signoff/integrator1.toml`` does the
+   first integrator's cells.
+
 Stage 2's capacitor array: the right side's top plates left open
    Symptom: the first ``int3_caps`` layout extracted two floating top-plate nets. Cause: the metal3
    bridge from the via3 to the via2 of each trunk was drawn for the left side only, so the GP tracks
@@ -278,7 +285,35 @@ Stage 2 drew 1.2 uA with CASCADE low
    to 0.63 uA in the slow mode), over the 1 uA allowed. Cause: with CASCADE low the gate parks Q2
    high, so that Cs3's bottom plates rest on VCM, and integrator3's D1 reference switches enable on
    Q2 and D1, so their gates and Cr3a's bottom plates followed stage 1's decision every cycle
-   (1.06 of 1.07 uA at tt, by a split supply; 4 to 40 nA with D1 held still).
+   (1.06 of 1.07 uA at tt, by a split supply; 4 to 40 nA with D1 held still). Fix: ``cascade_enable``
+   gates D1 as it gates the phases, D1GB = NAND(D1, EN) and D1G its inverse, and integrator3's D1
+   switches take D1G and D1GB, so with CASCADE low Cr3a's bottom plates rest on VREFN: 2 to 40 nA at
+   the four corners in both modes (``stage2_off``, schematic). Stage 1's decision line now drives one
+   small NAND input in place of the D1 block's 23 fF. With CASCADE high the gate adds 0.3 to 0.6 ns to
+   D1 (D1G one inverter after D1GB), far inside the half cycle before P2 rises.
+
+D1GB ripples while stage 2 is off
+   Symptom: with CASCADE low, D1GB sat 22 mV under the supply at tt in the first sizing of the D1 gate.
+   Cause: D1 keeps toggling, and couples through the NAND's D1 devices into D1GB, which only the
+   minimum pMOS on EN holds. A pMOS four times wider still left 11 mV, and EN next to the output 14 mV.
+   Not changed: 25 mV is far inside a logic input's margin and draws no current; the bench prints it
+   as ``d1_off_err_mv``.
+
+The D1 gate's edges unequal
+   Symptom: with its stacked nMOS at twice the inverter's width, D1GB fell in 0.16 ns but rose in 0.20
+   ns. Fix: the stack at 1.4 times, the ratio of the phase gates: edges 0.29, 0.43 and 0.23 ns at tt,
+   ss_hot and ff_cold (``cascade_enable`` bench).
+
+The coefficient deck stalled on the array's extraction under KLU
+   Symptom: the model bench at tt stopped at its 30 minutes: integrator3's coefficient deck ran 18 CPU
+   minutes where it had taken about a minute. Cause: with KLU, any coupling capacitor of the drawn
+   array's extraction between two of its signal nets (even one of 2.2 aF between GN and SBN) took the
+   Newton iterations from 4 to 7 to 18 a time point (20-cycle cuts of the deck); its capacitors to VSS
+   did not, and with Sparse 1.3 the same deck with every capacitor took 33 s. A whole-modulator run
+   under KLU did not see it: the 101-cycle trial deck with the array extracted and with its schematic
+   took 496.4 and 497.0 s, 128,748 and 128,774 iterations. Fix: the coefficient deck solves with
+   Sparse 1.3; its coefficients at tt, 0.250047, 0.031450 and 0.250188, agree with the ratio bench's
+   drawn array within 0.01 % on the y2 path.
 
 Tools and benches
 -----------------
@@ -297,6 +332,19 @@ The extracted OTA1 simulated finger by finger
    trial's batch, against the same reference, the run with it kept every decision (dy1 0.244 mV, dy2
    1.524 mV) and took 227.9 s against 396.9 s for the same run with the finger-by-finger extraction
    (0.57); the 30-cycle cut took 84 s.
+
+Stage 2 doubles the cost of a fast-mode time point
+   Symptom: the 101-cycle trial deck at tt in the fast mode took 497 s with stage 2 running, against
+   228 s before stage 2 (another batch, both with the merged OTA1). Cause: stage 2 and DOUT2's load
+   add about 240 transistors to the 373 of stage 1 (its two reference-switch blocks and the CASCADE gate
+   alone some 120), so each Newton iteration costs 1.8 times as much, and its edges and decisions add a
+   fifth more time points (28,491 against 23,750, 128,748 iterations against 105,150). With CASCADE low
+   stage 2 is static, so only the first factor stays. Measured, R5-1 (``signoff sim`` of ``bitstream``
+   and ``replay`` at ff_cold, the three started together on the 8 cores with nothing else running but a
+   ``model`` run at tt for its first 7 minutes): the slow-mode bitstream run 1,788 s, the fast-mode run
+   2,096 s (ngspice's own time from the run folders) and the replay bench 2,348 s (its transistor run
+   2,146 s), every row of each run's mode met. Not mended: each is over R5-1's 20 minutes and its 27, and stands in
+   ``signoff/pending``.
 
 Whole-modulator runs longer with the integrator extracted
    Symptom: in the clean-clone CI run the slow-mode bitstream run at ff_cold took 1040 s, over the

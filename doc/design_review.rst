@@ -229,16 +229,19 @@ the run that made them in the README's results table.
      - The model's stage 2 is driven by the transistor y2, D1 and D2 in the fast-mode replay, within 2 %
        of VREF rms, its decision compared with D2 only where abs(y3) is over 10 mV; later the
        canceller's words in d_cosim.
-     - Stage 2 is not yet in the whole-modulator runs, so the replay of stage 2 (``int3_agreement``,
-       ``int3_decision_mismatches``) is not built (``cascade_mode`` in ``signoff/pending``). Open.
+     - ``replay``: ``int3_agreement`` and ``int3_decision_mismatches`` at every corner (model against
+       the transistor replay with CASCADE high; README). The canceller's words in d_cosim
+       (``y_mismatches``) wait for the canceller (``canceller_dnc``). Built for the replay.
    * - CR-2
      - Stage 2 adds about 43 % to each time point of a whole-modulator run, past signoff's 30 minutes
        for the longest runs.
      - serious
      - Slow-mode runs with CASCADE low, fast-mode runs with CASCADE high, no ninth run, the run time
        cut first, ff_cold timed with stage 2 before it enters CI, no run over 20 minutes in CI.
-     - The solver trial (R5-3); the ff_cold runs with stage 2 timed (README, R5-1). Stage 2 is not
-       in the CI runs. Open.
+     - The bitstream runs make the slow mode with CASCADE low and the fast mode with CASCADE high,
+       eight runs as before; ``dout_errors`` counts DOUT2 in the fast mode and ``dout2_held`` holds it
+       at 0 in the slow mode. The runs are timed (R5-1) and each is over 20 minutes on this machine
+       (``bitstream_run_time``, ``replay_run_time``). Built; the time is not met.
    * - CR-3
      - The cascade's noise estimate assumed a stage 1 that had not been built.
      - minor
@@ -249,18 +252,22 @@ the run that made them in the README's results table.
      - A gain error on stage 2's y2 path costs far more than one on its D1 path.
      - minor
      - Cs3 and Ci3 are one and four units of int2's 0.5 pF MIM; Cr3a is one small MIM of its own.
-     - ``spice/integrator3.spice``; the model prints ``int3_y2_path_error_pct`` and
-       ``int3_d1_path_error_pct`` from integrator3's coefficient deck; the common-centroid layout is
-       not drawn. Built in the schematic.
+     - ``int3_caps`` drawn in a 3 by 4 common-centroid array with a ring of dummy units
+       (``layout/int3_caps.tcl``; ``signoff/stage2.toml``: DRC, LVS, row ``int3_y2_path_ratio``,
+       Cs3/Cr3b within 0.046 to 0.058 % of 1 at the corners, extracted); every bench simulates its
+       extraction, and the model reads the capacitors from it and prints ``int3_y2_path_error_pct``
+       from integrator3's coefficient deck. Handled.
    * - R5-1
      - Stage 2's devices stay in the netlist of the slow-mode runs with CASCADE low and cost time
        although they are off, so the slow-mode ff_cold bitstream run would pass 20 minutes.
      - serious
      - Time the ff_cold bitstream run in both modes and the ff_cold replay with stage 2 before it enters
        the CI runs, each against 20 minutes, after an admitted solver setting.
-     - The three ff_cold runs with stage 2 in the netlist took 2,856, 3,258 and 3,024 s on the shared
-       machine (README, "Bench times"), over 20 minutes, so stage 2 is not in the CI runs
-       (``cascade_mode``). Open.
+     - OTA1's extraction with each transistor's fingers as one device took a whole-modulator run to
+       0.57 of its time, admitted by the solver trial's test (design notes). With stage 2 the three
+       ff_cold runs took 1,788, 2,096 and 2,348 s, three at once on the 8 cores (README, "Bench
+       times"); stage 2 is in the CI runs, each over 20 minutes and 27 (``bitstream_run_time``,
+       ``replay_run_time``). Built; the time is not met.
    * - R5-2
      - CI's CPU time would pass what a 2-core machine finishes in 120 minutes once stage 2 is in.
      - serious

@@ -73,9 +73,9 @@ def dynamic_range(p, fs, band, chopped=True, cascade=False):
     return intercept / slope, slope, levels, values
 
 
-def run_samples(values, waves, vdd, first):
-    """Per cycle of a transistor run from cycle `first` on: the input at P1A's fall, the decision and the
-    chopping state in the middle of P2A, y1 at P2A's fall, and P2A's high time."""
+def cycle_instants(values, waves, vdd, first):
+    """For each cycle of a transistor run from cycle `first` on: its P1A fall, its P2A rise and the P2A
+    fall after that rise (cycle k spans t0 + (k - 1) T to t0 + k T)."""
     t0, period, ncycle = values["t0_s"], values["tclk_s"], int(values["ncycle"])
     time = waves["time"]
     half = vdd / 2
@@ -87,7 +87,7 @@ def run_samples(values, waves, vdd, first):
         cycles.setdefault(int(math.floor((t - t0) / period)) + 1, {})["p1a_fall"] = t
     for t in p2a_rise:
         cycles.setdefault(int(math.floor((t - t0) / period)) + 1, {})["p2a_rise"] = t
-    out = {"x": [], "v": [], "y1": [], "chop": [], "t_int": []}
+    instants = []
     for k in range(first, ncycle + 1):
         entry = cycles.get(k, {})
         if "p1a_fall" not in entry or "p2a_rise" not in entry:
@@ -95,45 +95,45 @@ def run_samples(values, waves, vdd, first):
         later = p2a_fall[p2a_fall > entry["p2a_rise"]]
         if len(later) == 0:
             raise blocks.BlockError(f"run: P2A does not fall after cycle {k}")
-        t_end = later[0]
-        t_mid = (entry["p2a_rise"] + t_end) / 2
+        instants.append((k, entry["p1a_fall"], entry["p2a_rise"], later[0]))
+    return instants, period
+
+
+def run_samples(values, waves, vdd, first):
+    """Per cycle of a transistor run from cycle `first` on: the input at P1A's fall, the decision and the
+    chopping state in the middle of P2A, y1 at P2A's fall, and P2A's high time."""
+    time = waves["time"]
+    half = vdd / 2
+    instants, period = cycle_instants(values, waves, vdd, first)
+    out = {"x": [], "v": [], "y1": [], "chop": [], "t_int": []}
+    for k, p1a_fall, p2a_rise, t_end in instants:
+        t_mid = (p2a_rise + t_end) / 2
         d = np.interp(t_mid, time, waves["d"])
         ch = np.interp(t_mid, time, waves["ch"])
         if abs(d - half) < 0.3 * vdd or abs(ch - half) < 0.3 * vdd:
             raise blocks.BlockError(f"run: D or CH undecided in P2 of cycle {k}")
-        out["x"].append(np.interp(entry["p1a_fall"], time, waves["x"]) / params.VREF)
+        out["x"].append(np.interp(p1a_fall, time, waves["x"]) / params.VREF)
         out["v"].append(1.0 if d > half else -1.0)
         out["chop"].append(1.0 if ch > half else -1.0)
         out["y1"].append(np.interp(t_end - 0.1e-9, time, waves["y1"]))
-        out["t_int"].append(t_end - entry["p2a_rise"])
+        out["t_int"].append(t_end - p2a_rise)
     return {key: np.array(value) for key, value in out.items()}, period
 
 
 def stage2_samples(values, waves, vdd, first):
     """Per cycle of a transistor run with CASCADE high, from cycle `first` on: y2 at P1A's fall (the value
     Cs3 holds when its sampling switch opens), D2 in the middle of P2A and y3 at P2A's fall."""
-    t0, period, ncycle = values["t0_s"], values["tclk_s"], int(values["ncycle"])
     time = waves["time"]
     half = vdd / 2
-    p1a_fall = blocks.crossings(time, waves["p1a"], half, False)
-    p2a_rise = blocks.crossings(time, waves["p2a"], half, True)
-    p2a_fall = blocks.crossings(time, waves["p2a"], half, False)
+    instants, _ = cycle_instants(values, waves, vdd, first)
     out = {"y2": [], "v2": [], "y3": []}
-    for k in range(first, ncycle + 1):
-        in_cycle = lambda edges: edges[np.floor((edges - t0) / period).astype(int) + 1 == k]
-        p1a, p2a = in_cycle(p1a_fall), in_cycle(p2a_rise)
-        if len(p1a) == 0 or len(p2a) == 0:
-            raise blocks.BlockError(f"run: cycle {k} has no P1A fall or P2A rise")
-        later = p2a_fall[p2a_fall > p2a[0]]
-        if len(later) == 0:
-            raise blocks.BlockError(f"run: P2A does not fall after cycle {k}")
-        t_mid = (p2a[0] + later[0]) / 2
-        d2 = np.interp(t_mid, time, waves["d2"])
+    for k, p1a_fall, p2a_rise, t_end in instants:
+        d2 = np.interp((p2a_rise + t_end) / 2, time, waves["d2"])
         if abs(d2 - half) < 0.3 * vdd:
             raise blocks.BlockError(f"run: D2 undecided in P2 of cycle {k}")
-        out["y2"].append(np.interp(p1a[0], time, waves["y2"]))
+        out["y2"].append(np.interp(p1a_fall, time, waves["y2"]))
         out["v2"].append(1.0 if d2 > half else -1.0)
-        out["y3"].append(np.interp(later[0] - 0.1e-9, time, waves["y3"]))
+        out["y3"].append(np.interp(t_end - 0.1e-9, time, waves["y3"]))
     return {key: np.array(value) for key, value in out.items()}
 
 

@@ -5,7 +5,7 @@ RUN_FOLDER is signoff's folder of that run (build/signoff/modulator); COMMIT nam
 run checked. The first table holds every row of the specification and the project's own rows at every
 corner, slow mode then fast mode where a row holds in both, from spec/values.csv. The second holds the
 model's fitted parameters at each corner, from each model and replay run's command.log. The third holds DOUT's
-timing against CLK in each bitstream run, from its post script's log. Each table says where its
+timing against CLK in each bitstream run, and DOUT2's in the fast-mode runs, from its post script's log. Each table says where its
 figures come from.
 """
 
@@ -20,15 +20,20 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
-# what each row's bench simulates: the first integrator's drawn cells extracted, the rest schematic
+# what each row's bench simulates: the drawn cells extracted (the first integrator's two, stage 2's
+# capacitor array), the rest schematic
 SOURCE = {
-    "bitstream": "transistors, first integrator extracted",
+    "bitstream": "transistors, drawn cells extracted",
     "settling": "transistors, first integrator extracted",
     "ota1_loop": "transistors, OTA1 and its network extracted",
+    "ota2_loop": "transistors, stage 2's array extracted",
+    "ota3_loop": "transistors, stage 2's array extracted",
+    "stage2_off": "transistors, stage 2's array extracted",
     "comparator_offset": "transistors, schematic, 30 mismatch samples",
-    "power": "transistors, first integrator extracted",
-    "model": "model, its parameters from block runs at the corner (first integrator extracted)",
-    "replay": "model against its own transistor replay, first integrator extracted",
+    "power": "transistors, drawn cells extracted",
+    "power_cascade_low": "transistors, drawn cells extracted",
+    "model": "model, its parameters from block runs at the corner (drawn cells extracted)",
+    "replay": "model against its own transistor replay, drawn cells extracted",
 }
 SCHEMATIC = "transistors, schematic"
 
@@ -62,9 +67,10 @@ MODEL_PARAMETERS = [
 
 
 # DOUT's change after CLK's rise, and the margins of its capture at CLK's falling edge: from DOUT's
-# latest change to the edge, and from the edge to DOUT's next earliest change
-DOUT_TIMING = ["dout_change_earliest_ns", "dout_change_latest_ns", "capture_setup_ns", "capture_hold_ns",
-               "dout_errors"]
+# latest change to the edge, and from the edge to DOUT's next earliest change; DOUT2's the same in the
+# fast mode (CASCADE high)
+DOUT_TIMING = ["dout_change_earliest_ns", "dout_change_latest_ns", "capture_setup_ns", "capture_hold_ns"]
+DOUT2_TIMING = ["dout2_change_earliest_ns", "dout2_change_latest_ns", "capture2_setup_ns", "capture2_hold_ns"]
 
 
 def fmt(value):
@@ -157,8 +163,13 @@ def main(folder, commit):
             with open(path) as handle:
                 figs = {key: float(value) for key, value in
                         re.findall(r"^(\w+) = ([-+0-9.eE]+)$", handle.read(), re.MULTILINE)}
-            rows.append([corner, ["slow", "fast"][speed]] + [fmt(figs[key]) for key in DOUT_TIMING])
-    print(rst_table(["Corner", "Mode", "DOUT earliest (ns)", "DOUT latest (ns)", "Setup (ns)", "Hold (ns)",
+            mode = ["slow", "fast"][speed]
+            rows.append([corner, mode, "DOUT"] + [fmt(figs[key]) for key in DOUT_TIMING]
+                        + [fmt(figs["dout_errors"] - figs.get("dout2_errors", 0))])
+            if speed:
+                rows.append([corner, mode, "DOUT2"] + [fmt(figs[key]) for key in DOUT2_TIMING]
+                            + [fmt(figs["dout2_errors"])])
+    print(rst_table(["Corner", "Mode", "Output", "Earliest (ns)", "Latest (ns)", "Setup (ns)", "Hold (ns)",
                      "Wrong bits"], rows))
 
 

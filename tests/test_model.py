@@ -202,7 +202,7 @@ def test_third_integrator_caps_are_read_from_the_schematic():
 
 def test_third_integrator_caps_take_the_extractions_wiring():
     # an extraction's C lines: 10 fF more between Cs3's plates, 4 fF from its top plate to the other
-    # side's bottom plate, which counts against it; a MIM with no rng spread (sigma scaled away by w = l)
+    # side's bottom plate, which counts against it; both reads draw the units' spread from one seed
     text = """.subckt int3_caps TP TN SBP SBN RBP RBN RAP RAN GN GP OP ON VSS
 X0 TP SBP sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 X1 TN SBN sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
