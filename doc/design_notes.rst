@@ -292,6 +292,13 @@ Stage 2 drew 1.2 uA with CASCADE low
    small NAND input in place of the D1 block's 23 fF. With CASCADE high the gate adds 0.3 to 0.6 ns to
    D1 (D1G one inverter after D1GB), far inside the half cycle before P2 rises.
 
+Stage 2's leakage at the fast, hot crossing
+   Symptom: ``stage2_off`` read 3.42 and 3.43 uA at the ff, 1.71 V, 85 C crossing (``make crossings``
+   on a1252e1), where the locked corners read 1.6 to 40 nA. Cause: the same in both modes, so not the
+   switching mended above but the subthreshold leakage of stage 2's transistors, which ff at 85 C
+   multiplies. Not mended: a switch on stage 2's supply, or high-Vt devices in the gates that stay
+   powered, would cut it; listed in ``signoff/pending`` (``stage2_off_ff_hot``).
+
 D1GB ripples while stage 2 is off
    Symptom: with CASCADE low, D1GB sat 22 mV under the supply at tt in the first sizing of the D1 gate.
    Cause: D1 keeps toggling, and couples through the NAND's D1 devices into D1GB, which only the
