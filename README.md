@@ -313,15 +313,17 @@ run) shows the cascade's curve beside the second-order mode's.
 
 `make -j8 crossings` runs each block's shortest bench and the bitstream bench once at the two
 crossings that the specification's ranges allow (ss at 1.89 V and -40 C with low passives, ff at
-1.71 V and 85 C with high passives), with the first integrator extracted. In the run of this version
-(`doc/crossings.rst`, which names each bench's commit) every row was met at both crossings, with
-`dout_errors` and `chopper_phase_errors` 0 in both modes. The block benches ran with `make -j5
-crossings` on the benches of 5a3354b. `settling_leak` at the cold crossing and the bitstream bench at
-both crossings were run again on 2a9b56a (the 8 ns step in both modes): `settling_leak` 23.9 ppm
-between the sides (1,276 s), the bitstream mean 0.29688 in both modes at both crossings, DOUT changing
-3.8 to 4.9 ns after CLK's rise (1,170 to 1,348 s a run). The settling bench starts its step where it
-means to at the cold, high-supply crossing (design notes): the largest step settles to 0.0049 % there
-and to 0.0137 % at the fast and hot crossing.
+1.71 V and 85 C with high passives), with the drawn cells extracted; `doc/crossings.rst` names each
+bench's commit. On a1252e1 (OTA1's merged fingers, stage 2 in the top level) `ota1_loop`, `ota2_loop`,
+`ota3_loop`, `stage2_off`, `settling`, `settling_leak` and `bitstream` were run again; `clock_gen`,
+`switches` and `comparator`, whose circuits did not change, keep their runs on 5a3354b. Every row was
+met at both crossings but one: with CASCADE low stage 2 draws 3.42 and 3.43 uA at the ff, hot crossing
+(slow, fast mode), over its 1 uA, against 2.5 nA at the cold crossing; the same in both modes, so it is
+leakage (design notes, listed as `stage2_off_ff_hot`). The settling error is 0.0053 % at the cold
+crossing and 0.0141 % at the hot one, `settling_leak` 23.9 and 2.5 ppm. The bitstream runs (CASCADE low in the slow
+mode, high in the fast mode) gave a mean of 0.29688 in both modes at both crossings, `dout_errors`,
+`dout2_errors`, `dout2_held` and `chopper_phase_errors` 0, DOUT changing 3.8 to 5.1 ns after CLK's rise
+(1,188 to 1,705 s a run, ten runs at once on the 8 cores).
 
 ### Design review
 
