@@ -243,6 +243,8 @@ Limits of this version
 
 - Take DOUT and DOUT2 at CLK's falling edge (timing, above). The transistor spectrum with that capture
   is not yet rerun.
+- With CASCADE low stage 2 leaks 3.4 uA at the ff, 1.71 V, 85 C crossing of the operating range
+  (``make crossings``), over the 1 uA it is to draw; at the four corners above it draws 1.6 to 40 nA.
 - The 2-1 cascade's canceller ``dnc`` is not built as logic: Y exists in the model only, and the
   cascade's SNDR and dynamic range are the model's.
 - In a whole-modulator simulation, ngspice's step control can let a kit flip-flop's latch change state
