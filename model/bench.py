@@ -225,8 +225,8 @@ def third_integrator(ota3, ota3_fast, caps, coeffs, t_int):
     """The third integrator's parameters at one speed. Its coefficients are the steps fitted from the
     coefficient deck, which runs in the fast mode, times 1 + 1/T2 of OTA3 in the fast mode: the settled
     step of loop.settled is a u / (1 + 1/T2), and the model's integration applies that again. Finite gain,
-    settling and swing come from OTA3's deck at the speed, the capacitors from the schematic (for the
-    summing node's parasitic)."""
+    settling and swing come from OTA3's deck at the speed, the capacitors from int3_caps as signoff gives it
+    (for the summing node's parasitic)."""
     scale = 1 + params.gain_fit(ota3_fast)["g0"]
     i3 = params.integrator(ota3, caps["cs"] + caps["cra"] + caps["crb"], caps["ci"], t_int)
     i3.update({"a": coeffs["k_y2"] * scale, "k_v1": coeffs["k_v1"] * scale, "k_v2": coeffs["k_v2"] * scale,

@@ -102,6 +102,11 @@ def wiring(lines):
     return caps
 
 
+def wire(wires, a, b):
+    """The wiring capacitance between nodes a and b (F) in a wiring() map; 0 where there is none."""
+    return wires.get(tuple(sorted((a, b))), 0.0)
+
+
 def first_integrator_caps(netlist_text, ca, dw, rng):
     """Cs1 and Ci1 of each side from int1_network as signoff gives it (extracted or schematic).
 
@@ -112,17 +117,13 @@ def first_integrator_caps(netlist_text, ca, dw, rng):
     lines = subckt_lines(netlist_text, "int1_network")
     units = mim_units(lines)
     wires = wiring(lines)
-
-    def wire(a, b):
-        return wires.get(tuple(sorted((a, b))), 0.0)
-
     caps = {}
     for side, other, top, bottom, summing, out in (("p", "n", "tp", "bp", "sp", "y1p"),
                                                    ("n", "p", "tn", "bn", "sn", "y1n")):
         cs, caps[f"cs_{side}_units"] = group(units, top, bottom, ca, dw, rng)
         ci, caps[f"ci_{side}_units"] = group(units, summing, out, ca, dw, rng)
-        caps[f"cs_{side}_wiring"] = wire(top, bottom) - wire(top, "b" + other)
-        caps[f"ci_{side}_wiring"] = wire(summing, out) - wire(summing, "y1" + other)
+        caps[f"cs_{side}_wiring"] = wire(wires, top, bottom) - wire(wires, top, "b" + other)
+        caps[f"ci_{side}_wiring"] = wire(wires, summing, out) - wire(wires, summing, "y1" + other)
         caps[f"cs_{side}"] = cs + caps[f"cs_{side}_wiring"]
         caps[f"ci_{side}"] = ci + caps[f"ci_{side}_wiring"]
     return caps
@@ -147,17 +148,13 @@ def third_integrator_caps(netlist_text, ca, dw, rng):
     lines = subckt_lines(netlist_text, "int3_caps")
     units = mim_units(lines)
     wires = wiring(lines)
-
-    def wire(a, b):
-        return wires.get(tuple(sorted((a, b))), 0.0)
-
     caps = {}
     for side, other, top, sample, ref_a, ref_b, summing, out in (
             ("p", "n", "tp", "sbp", "rap", "rbp", "gn", "op"), ("n", "p", "tn", "sbn", "ran", "rbn", "gp", "on")):
         for name, a, b, cross in (("cs", top, sample, "sb" + other), ("cra", top, ref_a, "ra" + other),
                                   ("crb", top, ref_b, "rb" + other), ("ci", summing, out, "o" + other)):
             units_f, _ = group(units, a, b, ca, dw, rng)
-            caps[f"{name}_{side}"] = units_f + wire(a, b) - wire(a, cross)
+            caps[f"{name}_{side}"] = units_f + wire(wires, a, b) - wire(wires, a, cross)
     return caps
 
 
